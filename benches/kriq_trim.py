@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+# KRIQ trim search, drift and Q-loop benches
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path.cwd()
+TARGET_DB = -3.0
+CODES = range(16)
+SETTLE = "tran 2n 16u"
+LOCK_WINDOW = "from=14u to=16u"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def need_env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def fixture_text(code):
+    text = (ROOT / "benches" / "analog_fixture.spice").read_text()
+    text = re.sub(r"^\.include (\S+)", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
+    text, count = re.subn(r"^\.param code=\S+$", f".param code={int(code)}", text, flags=re.M)
+    if count != 1:
+        raise BenchError("the fixture has no '.param code=' line")
+    return text
+
+
+def header_at(header, temp=None, vdd=None):
+    """The sign-off header with only its .temp and vdd lines changed."""
+    text = pathlib.Path(header).read_text()
+    if temp is not None:
+        text, count = re.subn(r"^\.temp .*$", f".temp {temp:g}", text, flags=re.M)
+        if count != 1:
+            raise BenchError("the header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+        if count != 1:
+            raise BenchError("the header has no single vdd line")
+    return text
+
+
+def parse_figures(output, names):
+    """Figures echoed as 'name = value'; every name must be there and finite."""
+    if re.search(r"^\s*Error", output, flags=re.M | re.I):
+        line = re.search(r"^\s*Error.*$", output, flags=re.M | re.I).group(0)
+        raise BenchError(f"ngspice: {line.strip()}")
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed figure line: {line.strip()}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("no value for " + ", ".join(missing))
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    return found
+
+
+def run_deck(text, name, names):
+    folder = pathlib.Path(need_env("SIGNOFF_DIR"))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"running {path.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                            capture_output=True, text=True, timeout=1500)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {path.name}")
+    return parse_figures(result.stdout + "\n" + result.stderr, names)
+
+
+# Small-signal cutoff of one code, VQ held at its settled value
+def point_deck(header_text, netlist, code):
+    return f"""* KRIQ cutoff at code {code}
+{header_text}
+.include {netlist}
+{fixture_text(code)}
+vinp sp vcm dc 0 ac 0.5
+vinn sn vcm dc 0 ac -0.5
+
+.control
+set num_threads=1
+save v(vq)
+{SETTLE}
+meas tran vq_lock avg v(vq) {LOCK_WINDOW}
+echo "vq_lock = $&vq_lock"
+let vsupply = @vdd[dc]
+alter vpd_n_ac dc = $&vsupply
+alter rhold = 1
+alter vhold dc = $&vq_lock
+save all
+ac dec 100 100k 100meg
+let hdb = db(v(outp)-v(outn))
+meas ac g_pass find hdb at=100k
+meas ac g_10m find hdb at=10meg
+let g3 = g_pass - 3
+meas ac f3 when hdb=g3
+let gain_10m_db = g_10m - g_pass
+echo "gain_10m_db = $&gain_10m_db"
+echo "fc_hz = $&f3"
+.endc
+.end
+"""
+
+
+def evaluate(header_text, netlist, code, label):
+    figures = run_deck(point_deck(header_text, netlist, code), f"{label}_code{code}",
+                       ["vq_lock", "gain_10m_db", "fc_hz"])
+    print(f"{label} code {code}: gain at 10 MHz {figures['gain_10m_db']:.3f} dB, "
+          f"fc {figures['fc_hz'] / 1e6:.3f} MHz, VQ {figures['vq_lock']:.4f} V", flush=True)
+    return figures
+
+
+def search_code(gain_of_code):
+    """Binary search for the code whose 10 MHz gain is nearest -3 dB.
+
+    The gain rises with the code. The search finds the lowest code at or above
+    the target (16 when there is none) and picks the nearer of it and the code
+    below; a tie goes to the lower code.
+    """
+    seen = {}
+
+    def gain(code):
+        if code not in seen:
+            seen[code] = gain_of_code(code)
+        return seen[code]
+
+    low, high = CODES[0], CODES[-1] + 1
+    while low < high:
+        middle = (low + high) // 2
+        if gain(middle) >= TARGET_DB:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [code for code in (low - 1, low) if code in CODES]
+    best = min(candidates, key=lambda code: (abs(gain(code) - TARGET_DB), code))
+    return best, seen
+
+
+def trim(header_text, netlist, label):
+    results = {}
+
+    def gain_of_code(code):
+        results[code] = evaluate(header_text, netlist, code, label)
+        return results[code]["gain_10m_db"]
+
+    code, _ = search_code(gain_of_code)
+    return code, results
+
+
+def command_trim(args):
+    netlist = need_env("SIGNOFF_NETLIST")
+    header_text = header_at(need_env("SIGNOFF_HEADER"))
+    code, results = trim(header_text, netlist, "trim")
+    print(f"codes_tried = {len(results)}")
+    print(f"code_trimmed = {code}")
+    if 8 in results:
+        print(f"fc_untrimmed_mhz = {results[8]['fc_hz'] / 1e6:.4f}")
+    print(f"fc_mhz = {results[code]['fc_hz'] / 1e6:.4f}")
+
+
+def command_drift(args):
+    netlist = need_env("SIGNOFF_NETLIST")
+    header = need_env("SIGNOFF_HEADER")
+    code, results = trim(header_at(header, temp=27, vdd=1.2), netlist, "reference")
+    reference = results[code]["fc_hz"]
+    point = evaluate(header_at(header), netlist, code, "point")
+    drift = (point["fc_hz"] - reference) / reference * 100
+    print(f"code_trimmed = {code}")
+    print(f"fc_reference_mhz = {reference / 1e6:.4f}")
+    print(f"fc_point_mhz = {point['fc_hz'] / 1e6:.4f}")
+    print(f"drift_signed_pct = {drift:.3f}")
+    print(f"drift_pct = {abs(drift):.3f}")
+
+
+def command_curve(args):
+    netlist = need_env("SIGNOFF_NETLIST")
+    header_text = header_at(need_env("SIGNOFF_HEADER"))
+    previous = None
+    steps = []
+    for code in CODES:
+        fc = evaluate(header_text, netlist, code, "curve")["fc_hz"]
+        print(f"fc_code{code}_mhz = {fc / 1e6:.4f}")
+        if previous is not None:
+            steps.append((fc - previous) / previous * 100)
+        previous = fc
+    print(f"dac_step_min_pct = {min(steps):.3f}")
+    print(f"dac_step_max_pct = {max(steps):.3f}")
+
+
+# Q loop at lock: v0, Gm, the master's dg/dVQ, C1q, C2q and R2
+def loop_deck(header_text, netlist):
+    return f"""* KRIQ Q loop at lock
+{header_text}
+.include {netlist}
+{fixture_text(8)}
+vcmac cmx vcm dc 0 ac 0
+vinp sp cmx dc 0
+vinn sn cmx dc 0
+
+* master output forcing, open during the transient
+rforce xdut.mp mpf 1e15
+vforce mpf xdut.mn dc 0 ac 0
+
+.control
+set num_threads=1
+save v(vq) v(xdut.mp) v(xdut.mn)
+{SETTLE}
+meas tran vq_lock avg v(vq) {LOCK_WINDOW}
+let vc1q = v(xdut.mp)-v(xdut.mn)
+meas tran v0_signed avg vc1q {LOCK_WINDOW}
+let v0 = abs(v0_signed)
+echo "vq_lock = $&vq_lock"
+echo "v0 = $&v0"
+set v0s = $&v0_signed
+set vql = $&vq_lock
+let vsupply = @vdd[dc]
+alter vpd_n_ac dc = $&vsupply
+alter rhold = 1
+alter vhold dc = $&vq_lock
+
+* common-mode loop gain from the input common mode to N1 and OUT
+save all
+alter vcmac ac = 1
+ac lin 1 1k 1k
+let n1cm = (v(xdut.xfilter.n1p)+v(xdut.xfilter.n1n))/2
+let outcm = (v(outp)+v(outn))/2
+let x = real(n1cm/v(cmx))
+let a2 = -real(outcm/n1cm)
+let a1 = -x/(1-x*a2)
+let cm_loop_gain = a1*a2
+echo "cm_loop_gain = $&cm_loop_gain"
+alter vcmac ac = 0
+
+* master forced to +v0 and -v0: chord conductance, Gm and C1q
+alter rforce = 1
+alter vforce dc = $v0s
+alter vforce ac = 1
+ac lin 1 1meg 1meg
+let ichord = -real(i(vforce))
+let c1q = -imag(i(vforce))/(2*pi*1e6)
+let gm_loop = abs(real(i(vhold)))
+echo "c1q_f = $&c1q"
+echo "gm_loop_s = $&gm_loop"
+op
+let g_chord_lock = -i(vforce)/$v0s
+echo "g_master_chord_us = $&g_chord_lock"
+let vq_up = $vql + 5m
+alter vhold dc = $&vq_up
+op
+let g_up = -i(vforce)/$v0s
+set gup = $&g_up
+let vq_down = $vql - 5m
+alter vhold dc = $&vq_down
+op
+let g_down = -i(vforce)/$v0s
+let k7 = ($gup - g_down)/10m
+echo "k7_s_per_v = $&k7"
+
+* slave point: master at v = 0, VQ at lock
+alter vhold dc = $vql
+alter vforce dc = 1m
+op
+let g_small = -i(vforce)/1m
+echo "g_slave_small_us = $&g_small"
+
+* C2q and R2 seen from VQ
+alter rforce = 1e15
+alter vforce ac = 0
+alter vhold ac = 1
+ac lin 1 10k 10k
+let c2q = -imag(i(vhold))/(2*pi*1e4)
+echo "c2q_f = $&c2q"
+ac lin 1 20meg 20meg
+let r2 = 1/real(-i(vhold))
+echo "r2_drawn_ohm = $&r2"
+.endc
+.end
+"""
+
+
+def command_loop(args):
+    netlist = need_env("SIGNOFF_NETLIST")
+    header_text = header_at(need_env("SIGNOFF_HEADER"))
+    names = ["vq_lock", "v0", "cm_loop_gain", "c1q_f", "gm_loop_s", "g_master_chord_us",
+             "k7_s_per_v", "g_slave_small_us", "c2q_f", "r2_drawn_ohm"]
+    figures = run_deck(loop_deck(header_text, netlist), "loop", names)
+    a = abs(figures["k7_s_per_v"]) * figures["gm_loop_s"] * figures["v0"] / figures["c1q_f"]
+    r2 = 2 / math.sqrt(a * figures["c2q_f"])
+    f0 = math.sqrt(a / figures["c2q_f"]) / (2 * math.pi)
+    loop_q = 1 / (figures["r2_drawn_ohm"] * math.sqrt(a * figures["c2q_f"]))
+    print(f"vq_lock_v = {figures['vq_lock']:.4f}")
+    print(f"v0_mv = {figures['v0'] * 1e3:.3f}")
+    print(f"gm_us = {figures['gm_loop_s'] * 1e6:.3f}")
+    print(f"k7_ms_per_v = {figures['k7_s_per_v'] * 1e3:.4f}")
+    print(f"c1q_pf = {figures['c1q_f'] * 1e12:.4f}")
+    print(f"c2q_pf = {figures['c2q_f'] * 1e12:.4f}")
+    print(f"g_master_chord_us = {figures['g_master_chord_us'] * 1e6:.3f}")
+    print(f"g_slave_small_us = {figures['g_slave_small_us'] * 1e6:.3f}")
+    print(f"cm_loop_gain = {figures['cm_loop_gain']:.4f}")
+    print(f"loop_f0_mhz = {f0 / 1e6:.4f}")
+    print(f"r2_drawn_kohm = {figures['r2_drawn_ohm'] / 1e3:.3f}")
+    print(f"loop_q_drawn = {loop_q:.4f}")
+    print(f"r2_kohm = {r2 / 1e3:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="KRIQ command benches (run by signoff)")
+    parser.add_argument("bench", choices=["trim", "drift", "curve", "loop"])
+    args = parser.parse_args(argv)
+    commands = {"trim": command_trim, "drift": command_drift,
+                "curve": command_curve, "loop": command_loop}
+    try:
+        commands[args.bench](args)
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"kriq_trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

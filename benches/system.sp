@@ -1,0 +1,67 @@
+* KRIQ whole macro from enable
+.include cells/kriq_top.spice
+.include cells/kriq_analog.spice
+.include cells/kriq_filter.spice
+.include cells/kriq_qloop.spice
+
+* supply, and the PTAT reference with its +10% step at 26 us
+vdd vdd 0 {vdd}
+biref 0 iref i=10u*(temper+273.15)/300.15*(1+0.1*min(max((time-26u)/10n,0),1))
+
+* untrimmed code 8
+rtrim3 trim3 vdd 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* 20 MHz clock, reset released at 20 ns, enable at 50 ns
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
+rrst rst_src rst_n 100
+ven en_src 0 pwl(0 0 50n 0 51n {vdd})
+ren en_src en 100
+
+* 1 MHz and 40 MHz at 50 mV peak differential each, on from 20 us to 25 us
+* the second source of each pair starts a whole number of periods later and cancels the first
+vp1a sp p1 sin(0 25m 1meg 20u)
+vp1b p1 p2 sin(0 -25m 1meg 25u)
+vp2a p2 p3 sin(0 25m 40meg 20u)
+vp2b p3 vcm sin(0 -25m 40meg 25u)
+vn1a sn n1 sin(0 -25m 1meg 20u)
+vn1b n1 n2 sin(0 25m 1meg 25u)
+vn2a n2 n3 sin(0 -25m 40meg 20u)
+vn2b n3 vcm sin(0 25m 40meg 25u)
+rinp sp inp 500
+rinn sn inn 500
+
+* ADC sampling load
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* the logic's co-simulation model, used when kriq_ctrl runs in Icarus
+.model kriq_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kriq_ctrl_cosim.vvp"]
+
+xdut inp inn outp outn vcm iref trim3 trim2 trim1 trim0 clk rst_n en ready vdd 0 kriq_top
+
+.control
+set num_threads=1
+save v(xdut.vq) v(inp) v(inn) v(outp) v(outn) i(vdd) v(xdut.kick) v(xdut.pd_n)
+tran 1n 36u 0 1n
+
+* KICK from the logic, as a check that it acted
+meas tran kick_rise_us when v(xdut.kick)=0.6 rise=1
+meas tran kick_fall_us when v(xdut.kick)=0.6 fall=1
+let kick_us = kick_rise_us*1e6
+let kick_width_ns = (kick_fall_us - kick_rise_us)*1e9
+echo "kick_at_us = $&kick_us"
+echo "kick_width_ns = $&kick_width_ns"
+
+* vectors for the measurement script
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata system.txt v(xdut.vq) vin vout i(vdd)
+.endc
+.end

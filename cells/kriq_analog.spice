@@ -1,0 +1,18 @@
+* KRIQ analog section
+.subckt kriq_analog INP INN OUTP OUTN VCM IREF TRIM3 TRIM2 TRIM1 TRIM0 PD_N KICK CMP VQ VDD VSS
+xfilter INP INN OUTP OUTN MP MN VCM VFREQ VQ VDD VSS kriq_filter
+xqloop MP MN VCM IBC IBGA IBGB KICK PD_N CMP VQ VDD VSS kriq_qloop
+xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 PD_N VFREQ IBC IBGA IBGB VQ VDD VSS kriq_bias
+
+* wire loads
+* VFREQ runs along all six transconductors
+cw_vfreq VFREQ VSS 40f
+* VQ runs from the loop across the core
+cw_vq VQ VSS 40f
+cw_mp MP VSS 10f
+cw_mn MN VSS 10f
+cw_vcm VCM VSS 20f
+cw_ibc IBC VSS 10f
+cw_ibga IBGA VSS 10f
+cw_ibgb IBGB VSS 10f
+.ends kriq_analog

@@ -1,0 +1,18 @@
+* KRIQ biquad with its capacitors
+.subckt kriq_filter INP INN OUTP OUTN MP MN VCM VFREQ VQ VDD VSS
+xcore INP INN N1P N1N OUTP OUTN MP MN VCM VFREQ VQ VDD VSS kriq_core
+
+* integrating capacitors
+* C1 MIM, 0.41 pF: the five cells on N1 add more than this
+* C2/C1 is set below 2 so that Q is Butterworth at lock, where each slave
+* is left near -4.5 uS (the master nulls its chord conductance over v0)
+xc1 N1P N1N cap_cmim w=16.5u l=16.5u
+* C2 MIM, 2.17 pF, with the ADC's 0.25 pF differential and two cells
+xc2 OUTP OUTN cap_cmim w=38u l=38u
+
+* wire loads
+cw_n1p N1P VSS 10f
+cw_n1n N1N VSS 10f
+cw_outp OUTP VSS 10f
+cw_outn OUTN VSS 10f
+.ends kriq_filter

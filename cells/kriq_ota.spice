@@ -1,0 +1,22 @@
+* KRIQ balanced transconductor
+.subckt kriq_ota INP INN OUTP OUTN VFREQ VQ VDD VSS
+
+* input pair
+* 15 uA a side at gm/Id near 13 for gm1 near 200 uS, 24 um2 for 0.8 mV of pair offset
+xm1 OUTN INP VSS VSS sg13_lv_nmos w=12u l=2u ng=2
+xm2 OUTP INN VSS VSS sg13_lv_nmos w=12u l=2u ng=2
+
+* current sources
+* 4x the VFREQ diode (2u/2u), 2u fingers to match it, 16 um2 keeps their share of offset near 0.4 mV
+xm3 OUTN VFREQ VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+xm4 OUTP VFREQ VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+
+* cross-coupled pair
+* 0.73 of M1's width at the same Vgs and L: g5/gm1 = 0.73 holds the common-mode loop gain near 0.45
+xm5 OUTN OUTP VSS VSS sg13_lv_nmos w=8.8u l=2u ng=2
+xm6 OUTP OUTN VSS VSS sg13_lv_nmos w=8.8u l=2u ng=2
+
+* triode conductance
+* W/L 2 at L 2u cancels -gm5/2 near VQ 0.7 V at tt, and near 0.8 V at ss_cold with VDD 1.08 V
+xm7 OUTP VQ OUTN VSS sg13_lv_nmos w=4u l=2u ng=1
+.ends kriq_ota

@@ -1,0 +1,33 @@
+* KRIQ Q loop
+.subckt kriq_qloop MP MN VCM IBC IBGA IBGB KICK PD_N CMP VQ VDD VSS
+
+* master charge capacitor
+* 1 pF at 1.5 fF/um2, the C1q of the loop equation
+xc1q MP MN cap_cmim w=25.8u l=25.8u
+
+* sign of the master output
+xcmp MP MN IBC CMP CMPB VDD VSS kriq_cmp
+
+* rectifying transconductors
+xgma MP MN CMP IBGA VQ VDD VSS kriq_gmq
+xgmb MN MP CMPB IBGB VQ VDD VSS kriq_gmq
+
+* presets and kick
+xstart KICK PD_N MP MN VQ VQC VDD VSS kriq_qstart
+
+* integrator
+* 35 kohm sets the loop Q to 1/2, R2 = 2/sqrt(a*C2q) with a = k7*Gm*v0/C1q, k7 = 0.65 mS/V, Gm*v0 = 0.5 uA
+xr2 VQ VQC VSS rppd w=1u l=26u b=4
+* two 5 pF units, 57.6 um a side, for C2q = 10 pF
+xc2qa VQC VSS cap_cmim w=57.6u l=57.6u
+* second unit of C2q
+xc2qb VQC VSS cap_cmim w=57.6u l=57.6u
+
+* wire load
+cw_mp MP VSS 5f
+cw_mn MN VSS 5f
+cw_vq VQ VSS 5f
+cw_vqc VQC VSS 5f
+cw_cmp CMP VSS 3f
+cw_cmpb CMPB VSS 3f
+.ends kriq_qloop
