@@ -6,7 +6,15 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all sim test test-python signoff dac-curve clean
+.PHONY: all sim test test-python signoff dac-curve headroom clean
+
+# Icarus build of the logic for d_cosim, which needs a timescale
+logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
+
+$(LOGIC_BUILD)/kriq_ctrl_cosim.vvp: rtl/kriq_ctrl.sv
+	mkdir -p $(@D)
+	(printf '`timescale 1ns/1ps\n'; cat $<) > $(LOGIC_BUILD)/kriq_ctrl_cosim.sv
+	$(IVERILOG) -g2012 -o $@ $(LOGIC_BUILD)/kriq_ctrl_cosim.sv
 
 all: logic
 
@@ -28,6 +36,14 @@ signoff: logic
 # Cutoff at all 16 codes at tt (the DAC's curve)
 dac-curve:
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt
+
+# Transconductor headroom at codes 0 and 15, at every corner
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom
+
+# Whole macro with the logic as transistors, outside CI (hours a corner)
+sim-gates: logic
+	$(SIGNOFF) sim $(CONFIG) system --corner tt -D ctrl_netlist=build/logic/kriq_ctrl.spice
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ alter rhold = 1
 alter vhold dc = $&vq_lock
 
 * integrated from 1 kHz to 20 MHz; ngspice gives onoise_total in V rms
+save all
 noise v(outp,outn) vinp dec 50 1k 20meg
 setplot noise2
 let vn_uvrms = onoise_total*1e6

@@ -7,17 +7,17 @@ xpd_n PD PD_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpd_p PD PD_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * reference diode
-* 84 unit fingers of 1u/2u, so one finger carries IREF/84 (0.12 uA at 27 C), the DAC's half step
+* 84 unit fingers of 1u/2u, so one finger carries IREF/84 (0.12 uA at 27 C), the DAC's unit
 xref IREF IREF VSS VSS sg13_lv_nmos w=84u l=2u ng=84
 * PD high parks the mirror gates at VSS, IREF then flows to VSS through the switch
 xref_off IREF PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * fixed part of I_f
-* 26 fingers, 0.62 of the centre current, the bottom of the trim span
-xdac_base VFREQ IREF VSS VSS sg13_lv_nmos w=26u l=2u ng=26
+* 21 fingers, half the centre current, the bottom of the trim span
+xdac_base VFREQ IREF VSS VSS sg13_lv_nmos w=21u l=2u ng=21
 
-* binary steps below the MSB
-* 2, 4 and 8 fingers: 4.7% of the centre current a code for codes 0 to 8
+* binary steps
+* 2, 4 and 8 fingers, 4.8% of the centre current a code at the bottom of the range
 xdac_b0 d_b0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 xsw_b0 VFREQ TRIM0 d_b0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xdac_b1 d_b1 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
@@ -26,20 +26,28 @@ xdac_b2 d_b2 IREF VSS VSS sg13_lv_nmos w=8u l=2u ng=8
 xsw_b2 VFREQ TRIM2 d_b2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * MSB
-* 16 fingers, code 8 is the untrimmed centre at 42 fingers (5.0 uA)
-xdac_b3 d_b3 IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=16
+* 21 fingers, code 8 is the untrimmed centre at 42 fingers (5.0 uA)
+xdac_b3 d_b3 IREF VSS VSS sg13_lv_nmos w=21u l=2u ng=21
 xsw_b3 VFREQ TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* upper-half boost
-* with TRIM3 set the lower bits weigh 1.5x (1, 2 and 4 more fingers), so the
-* steps above code 8 stay near 3.3% of cutoff where gm follows I to the power 0.64
-xdac_e0 d_e0 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+* step boosts
+* fc goes as I_f to the power 0.46 here, so equal current steps would make the low
+* codes' steps too large and the high codes' too small. TRIM2 adds 1 and 2 fingers
+* to the steps of bits 0 and 1, and TRIM3 adds 2, 4 and 8 to bits 0 to 2, which keeps
+* every step between 3% and 5% of cutoff over a span of -27% to +29%.
+xdac_c0 d_c0 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+xsc0_a s_c0 TRIM2 d_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsc0_b VFREQ TRIM0 s_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xdac_c1 d_c1 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
+xsc1_a s_c1 TRIM2 d_c1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsc1_b VFREQ TRIM1 s_c1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xdac_e0 d_e0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 xse0_a s_e0 TRIM3 d_e0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xse0_b VFREQ TRIM0 s_e0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_e1 d_e1 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
+xdac_e1 d_e1 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
 xse1_a s_e1 TRIM3 d_e1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xse1_b VFREQ TRIM1 s_e1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_e2 d_e2 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
+xdac_e2 d_e2 IREF VSS VSS sg13_lv_nmos w=8u l=2u ng=8
 xse2_a s_e2 TRIM3 d_e2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xse2_b VFREQ TRIM2 s_e2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 

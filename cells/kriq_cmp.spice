@@ -8,7 +8,7 @@ xm0 IBC IBC VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 xm5 TAIL IBC VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 
 * input pair
-* W/L 8 puts 1 uA a side near weak inversion, 8 um2 gives 0.8 mV of pair offset, bulk on the tail for headroom
+* W/L 8 puts 1 uA a side near weak inversion, 8 um2 a device gives 1.1 mV of pair offset, bulk on the tail for headroom
 xm1 DA INP TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2
 * matched to xm1
 xm2 OUT1 INN TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2

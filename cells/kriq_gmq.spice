@@ -4,7 +4,7 @@
 * tail bias with enable
 * four 2u fingers at L 2u, W/L 4 at 2 uA
 xm0 PB PB VDD VDD sg13_lv_pmos w=8u l=2u ng=4
-* in series with the diode, W/L 2 keeps its drop near 0.1 V
+* in series with the diode, W/L 2 keeps its drop under 50 mV
 xm1 PB EN IBG VSS sg13_lv_nmos w=1u l=0.5u ng=1
 * holds the tails off while EN is low, only leakage when on
 xm2 PB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
@@ -22,7 +22,7 @@ xm5 D1 INP S1 S1 sg13_lv_pmos w=10u l=1u ng=2
 xm6 D2 INN S2 S2 sg13_lv_pmos w=10u l=1u ng=2
 
 * degeneration
-* 119 kohm, with the pair's 2/gm it sets Gm to 10 uS, and rppd's corner spread partly offsets that of 1/gm
+* 118 kohm, with the pair's 2/gm it sets Gm to 10 uS, and rppd's corner spread partly offsets that of 1/gm
 xr0 S1 S2 VSS rppd w=0.5u l=22.5u b=9
 
 * cascode bias

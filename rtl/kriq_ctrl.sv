@@ -22,6 +22,9 @@ module kriq_ctrl (
     logic                   waiting, cmp_flip;
 
     // synchronise EN and CMP
+    // RST_N is released without a synchroniser. This is safe because every
+    // other register is held by en_sync, which stays low for two edges after
+    // the release.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             en_meta  <= 1'b0;

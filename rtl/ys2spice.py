@@ -331,7 +331,7 @@ def convert(verilog_path, library_path, ports_order=None, source=None, wire_cap=
     parser = Parser(tokenize(Path(verilog_path).read_text()))
     parser.parse()
 
-    # subcircuit ports
+    # order the subcircuit ports
     port_bits = []
     for port in parser.ports:
         width = parser.widths.get(port)
@@ -352,12 +352,12 @@ def convert(verilog_path, library_path, ports_order=None, source=None, wire_cap=
             return CONSTANTS[str(bit[1])]
         return names.get(bit)
 
-    # cell instances
+    # write one X line a cell
     lines = []
     transistors = 0
     used_cells = {}
     instance_names = NetNames(())
-    driven = set()
+    pin_count = {}
     for instance in parser.instances:
         where = f"line {instance['line']}: {instance['name']}"
         cell = cells.get(instance["cell"])
@@ -384,15 +384,19 @@ def convert(verilog_path, library_path, ports_order=None, source=None, wire_cap=
         lines.append(f"{label} {' '.join(nodes)} {instance['cell']}")
         used_cells[instance["cell"]] = used_cells.get(instance["cell"], 0) + 1
         transistors += cell["transistors"]
-        driven.update(nodes)
+        for net in nodes:
+            pin_count[net] = pin_count.get(net, 0) + 1
 
-    # ports that no cell reaches
+    # check that every port and internal net is connected
     for bit, name in zip(port_bits, [names.get(bit) for bit in port_bits]):
-        if node(bit) not in driven:
+        if node(bit) not in pin_count:
             raise NetlistError(f"port {name} is not connected to any cell")
+    internal = sorted(set(pin_count) - set(port_names) - set(SUPPLIES), key=str.lower)
+    for net in internal:
+        if pin_count[net] < 2:
+            raise NetlistError(f"net {net} reaches a single cell pin and is left open")
 
-    # wire load on every internal net
-    internal = sorted(driven - set(port_names) - set(SUPPLIES), key=str.lower)
+    # add a wire load to every internal net
     wires = [f"cw_{net} {net} VSS {wire_cap}" for net in internal] if wire_cap else []
     if wires:
         wires.insert(0, "* estimated wire load")

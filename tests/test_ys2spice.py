@@ -70,6 +70,7 @@ def test_custom_port_order(tmp_path):
         pytest.param("sg13g2_inv_1 \\u_inv.x", "sg13g2_inv_9 \\u_inv.x", "no .subckt", id="unknown-cell"),
         pytest.param("    .B(A),\n", "", "unconnected", id="missing-pin"),
         pytest.param("    .RESET_B(RST_N)", "    .RESET_B()", "unconnected", id="empty-pin"),
+        pytest.param("    .A(state[1]),", "    .A(state[0]),", "left open", id="dangling-net"),
         pytest.param("    .CLK(CLK),", "    .CK(CLK),", "no pin CK", id="wrong-pin"),
         pytest.param(".C(1'h0)", ".C(1'hx)", "undefined constant", id="undefined-constant"),
         pytest.param("  assign Q = state[0];", "  assign Q = A;", "two ports", id="port-short"),
