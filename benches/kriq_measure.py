@@ -307,9 +307,9 @@ def system(options):
         raise MeasureError("settle interval from --t-en to --settle-end is shorter than 2 us")
     settle, final = _settle(time, vq, options.t_en, options.period, options.band, final_window)
 
-    # measure ripple over the 2 us ahead of the tones, then rejection
+    # measure ripple in its quiet window, then rejection
     tone_start, tone_end = options.tone_window
-    ripple = ripple_pp(time, vq, tone_start - 2e-6, tone_start)
+    ripple = ripple_pp(time, vq, *options.ripple_window)
     rejection = rejection_db(time, vin, vout, options.f_low, options.f_high, tone_start, tone_end)
 
     # measure recovery from the reference step
@@ -354,6 +354,8 @@ def _parser():
     bench.add_argument("--settle-end", type=float, required=True,
                        help="end of the settle interval; its last quarter (at least 2 us) gives the final value")
     bench.add_argument("--tone-window", type=float, nargs=2, required=True, metavar=("T0", "T1"))
+    bench.add_argument("--ripple-window", type=float, nargs=2, required=True, metavar=("T0", "T1"),
+                       help="steady window before the tones start")
     bench.add_argument("--f-low", type=float, default=1e6)
     bench.add_argument("--f-high", type=float, default=40e6)
     bench.add_argument("--step", type=float, required=True, help="time the reference current steps")

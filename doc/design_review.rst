@@ -31,13 +31,13 @@ it. "Schematic" figures come from the netlists in cells/ with estimated wire loa
      - blocking
      - M1 at about 13 uA a side with gm/Id near 13, capacitors sized from the measured fc.
      - The trim bench prints fc at the untrimmed code 8 and the trimmed code: 9.96 MHz (code 8)
-       at tt, 9.14 MHz untrimmed and 9.92 MHz at code 11 at ss, 11.04 MHz untrimmed and
-       9.97 MHz at code 4 at ff (schematic, 27 C and 1.2 V). The trim_fc row is met at all three.
+       at tt, 9.13 MHz untrimmed and 10.16 MHz at code 11 at ss, 11.04 MHz untrimmed and
+       10.11 MHz at code 6 at ff (schematic, 27 C and 1.2 V). The trim_fc row is met at all three.
    * - DR-3
      - All four slaves add to the output offset, so 2 mV a cell gives 4 mV.
      - serious
      - M1/M2 24 um2, M5/M6 17.6 um2, M3/M4 16 um2.
-     - The offset row (30 fixed-seed samples at tt).
+     - The offset row (30 fixed-seed samples at tt): sigma 3.16 mV against 4 mV (schematic).
    * - DR-4
      - The master's offset moves the lock point to g = gm·Vos/v0, copied to every slave, with a sign
        that follows the lock polarity. No row without mismatch sees it.
@@ -56,9 +56,10 @@ it. "Schematic" figures come from the netlists in cells/ with estimated wire loa
    * - DR-6
      - A linear DAC cannot give both ±26% and 3.3% steps where fc goes as I^0.5 to I^0.62.
      - serious
-     - Binary DAC with an upper-half boost: with TRIM3 set the lower bits weigh 1.5 times more.
-     - ``make dac-curve`` prints fc at all 16 codes at tt, recorded in the datasheet. The trim_fc
-       row is met at tt, ss_cold and ff_hot.
+     - Binary DAC whose lower bits' steps grow when TRIM2 and TRIM3 are set (four segments).
+     - ``make dac-curve`` prints fc at all 16 codes at tt: 7.25 MHz to 12.79 MHz, -27.2% and +28.4%
+       of the untrimmed 9.96 MHz, steps 3.2% to 4.6% (schematic, recorded in README). The
+       trim_fc row is met at tt, ss_cold and ff_hot (codes 8, 11 and 6).
    * - DR-7
      - READY at 552 cycles after EN is only 11 us at 50 MHz, before the loop settles.
      - serious
@@ -99,9 +100,11 @@ it. "Schematic" figures come from the netlists in cells/ with estimated wire loa
      - With I_0 = 10·I_lsb and the centre at code 6, code 0 gives only about -21% of cutoff, so a
        chip whose untrimmed cutoff is 13.5 MHz can't be trimmed to 10 MHz.
      - serious
-     - I_0 = 26 fingers, 2 fingers a step to code 8, 3 fingers a step above it, centre at code 8.
-     - ``make dac-curve`` at tt gives the span and steps (see the datasheet). The span check over
-       corners is not a row yet and stays in signoff/pending.
+     - I_0 = 21 of 42 fingers at the centre code 8, and steps that grow with TRIM2 and TRIM3, so the
+       span reaches ±26% with every step between 2% and 5%.
+     - ``make dac-curve`` at tt: -27.2% and +28.4%, steps 3.2% to 4.6% (schematic). The untrimmed
+       cutoff is 9.13 MHz at ss and 11.04 MHz at ff, inside the span with 3% to spare. The span
+       check at the other corners is not a row yet and stays in signoff/pending.
    * - R2-3
      - VQ settling had no error band, so a 1% band passes while Q is out of its limits.
      - serious

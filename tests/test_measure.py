@@ -71,6 +71,7 @@ GAIN_LOW, GAIN_HIGH = 0.98, 0.01
 I_SUPPLY, VDD = 2e-3, 1.2
 SYSTEM_ARGS = ["system", "--vdd", "1.2", "--t-en", "1e-6", "--period", "100e-9",
                "--settle-end", "11e-6", "--tone-window", "13e-6", "15e-6",
+               "--ripple-window", "11e-6", "13e-6",
                "--step", "16e-6", "--end", "24e-6", "--power-window", "11e-6", "13e-6"]
 
 

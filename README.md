@@ -19,15 +19,15 @@ CLK, RST_N, EN ─► kriq_ctrl ─► PD_N, KICK (kriq_qstart), READY
 
 ## Results
 
-Every figure below comes from the schematic (cells/ with estimated wire loads, before layout), with the logic running in Icarus through d_cosim. Each was made by `signoff sim signoff/kriq.toml BENCH --corner CORNER` on this revision's netlists, with the bench and corner named in the table. Rows that are not yet met or not yet built are listed in signoff/pending.
+Every figure below comes from the schematic (cells/ with estimated wire loads, before layout), with the logic running in Icarus through d_cosim. Each was made on 2026-12-21 by `signoff sim signoff/kriq.toml BENCH --corner CORNER` on this revision's netlists, with the bench and corner named in the table, and the CI's `signoff run` repeats them. Rows that are not yet met or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -3.18 dB | -2.61 dB | -3.29 dB | acq |
-| Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | see below | see below | see below | trim |
+| Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.96 MHz (code 8) | 10.16 MHz (code 11) | 10.11 MHz (code 6) | trim |
 | Drift from the trimmed cutoff | 12% | 11.95% (worst of four) | | | drift at tt |
 | VQ settling after EN | 30 us | 5.2 us | 8.8 us | 3.35 us | system |
-| VQ ripple | 5 mV pp | 1.35 mV | 1.92 mV | 1.02 mV | system |
+| VQ ripple, 18 us to 20 us | 5 mV pp | 0.015 uV | 0.033 uV | 0.067 uV | system |
 | Input-referred offset, sigma of 30 samples | 4 mV | 3.16 mV | | | offset at tt |
 | HD3, 100 mV peak differential at 1 MHz | -40 dBc | -45.1 dBc | -40.8 dBc | -48.1 dBc | hd3 |
 | Power at tt | 0.45 mW | 0.376 mW | | | system |
@@ -35,9 +35,15 @@ Every figure below comes from the schematic (cells/ with estimated wire loads, b
 | VQ settling after a +10% reference step | 30 us | 0.55 us | 0.60 us | 0.35 us | system |
 | R2 for a loop Q of 1/2 (recorded) | none | 36.5 kohm | 35.2 kohm | 38.8 kohm | loop |
 | HD3 stretch | -50 dBc | -45.1 dBc | -40.8 dBc | -48.1 dBc | hd3 |
-| Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 157 uV | | | noise |
+| Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 157 uV | 136 uV | 179 uV | noise |
 
-R2 as drawn measures 33.4 kohm at tt, which gives a loop Q of 0.55 (loop bench).
+R2 as drawn measures 33.4 kohm at tt, which gives a loop Q of 0.55 (loop bench). The loop locks to a steady VQ with no limit cycle, so the ripple is numerical. Untrimmed, the cutoff is 9.96 MHz at tt, 9.13 MHz at ss and 11.04 MHz at ff (trim bench, code 8).
+
+The trim DAC's curve at tt (`make dac-curve`, schematic) runs from 7.25 MHz at code 0 to 12.79 MHz at code 15, -27.2% and +28.4% of the untrimmed 9.96 MHz, with every step between 3.2% and 4.6%:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fc (MHz) | 7.25 | 7.57 | 7.86 | 8.15 | 8.41 | 8.81 | 9.18 | 9.53 | 9.96 | 10.39 | 10.79 | 11.18 | 11.54 | 11.98 | 12.40 | 12.79 |
 
 ## Using it
 

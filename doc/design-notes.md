@@ -41,6 +41,18 @@ Long-channel lv NMOS have a threshold near 0.13 V at ff and 85 C. A 1 um long pr
 
 With the synthesised logic as 89 kit cells (994 transistors), the system bench at tt reached 2.4 us of its 36 us in 11 minutes of CPU and then stopped with "timestep too small". The cause is the clock edges of the logic, which force short steps on a netlist of about 1,300 MOS. The plan's fallback is used: the logic runs in Icarus through d_cosim, with kit buffer cells (sg13g2_buf_1 and buf_2) at its outputs so that the analog switches see real edges, and the same system bench then takes about 3.5 minutes at tt. The transistor netlist is still built by `make logic` and can be run with `make sim-gates`.
 
+## Trim DAC span
+
+The first DAC followed the plan's example, a fixed part of 26 unit fingers, two fingers a code up to code 8 and three above it. Its curve at tt (dac bench) ran only from 8.01 MHz to 11.98 MHz, -19.7% and +20.2% of the untrimmed cutoff, with steps of 2.2% to 3.5%. The cause is that the cutoff follows the DAC current only to the power 0.46 here, less than the 0.64 of gm1 alone, and a DAC that is linear in each half cannot reach ±26% without a bottom step above 5%. The fixed part is now 21 fingers, and TRIM2 and TRIM3 each enlarge the lower bits' steps, which gives four segments of four codes. The curve at tt now runs from 7.25 MHz to 12.79 MHz (-27.2% and +28.4%) with every step between 3.2% and 4.6%, and the centre current at code 8 is unchanged.
+
+## Ripple measured over the tone start
+
+The system bench first printed a VQ ripple of 1.35 mV at tt. The measurement window ran up to the start of the tone measurement at 21 us, while the tones start at 20 us, so it measured the loop's response to the tones. The window is now set explicitly to 18 us to 20 us, where the ripple is 0.015 uV at tt. The loop locks to a steady VQ with no limit cycle.
+
+## Supply sensitivity of the cutoff
+
+The drift bench at tt gives 11.95% at -40 C and 1.32 V, inside the 12% row with little margin. Most of it comes from the supply: at -40 C the cutoff moves by 5.5% from 1.08 V to 1.32 V, because M3's source-drain voltage follows VDD while the VFREQ diode's does not, and M3's output resistance at L = 2 um is low. A longer M3 or a diode that copies M3's drain voltage would reduce it.
+
 ## Bench mistakes
 
 Three bench errors were found and fixed while the benches were brought up, each of which would have given no figure rather than a wrong one. ngspice keeps a vector only in its own analysis plot, so figures are echoed right after each analysis and values are carried across with `set`. A `save` line before the transient also limits later AC runs, so AC runs come after `save all`. `vdb(v(a)-v(b))` is a syntax error in ngspice 45, so the trim bench uses `db()`.
