@@ -37,6 +37,10 @@ Every figure below comes from the schematic (cells/ with estimated wire loads, b
 | HD3 stretch | -50 dBc | -45.1 dBc | -40.8 dBc | -48.1 dBc | hd3 |
 | Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 157 uV | 136 uV | 179 uV | noise |
 
+![Start-up and two-tone window at tt](doc/system_tt.png)
+
+The plot is drawn by benches/plot_system.py from the system bench at tt. VQ rises from EN, dips when KICK sets C1q's polarity at 1.7 us, and locks about 5 us after EN. The output oscillates until VQ nears lock, and then carries the two tones from 20 us to 25 us and the +10% reference step at 26 us.
+
 R2 as drawn measures 33.4 kohm at tt, which gives a loop Q of 0.55 (loop bench). The loop locks to a steady VQ with no limit cycle, so the ripple is numerical. Untrimmed, the cutoff is 9.96 MHz at tt, 9.13 MHz at ss and 11.04 MHz at ff (trim bench, code 8).
 
 The trim DAC's curve at tt (`make dac-curve`, schematic) runs from 7.25 MHz at code 0 to 12.79 MHz at code 15, -27.2% and +28.4% of the untrimmed 9.96 MHz, with every step between 3.2% and 4.6%:

@@ -53,6 +53,10 @@ The system bench first printed a VQ ripple of 1.35 mV at tt. The measurement win
 
 The drift bench at tt gives 11.95% at -40 C and 1.32 V, inside the 12% row with little margin. Most of it comes from the supply: at -40 C the cutoff moves by 5.5% from 1.08 V to 1.32 V, because M3's source-drain voltage follows VDD while the VFREQ diode's does not, and M3's output resistance at L = 2 um is low. A longer M3 or a diode that copies M3's drain voltage would reduce it.
 
+## Filter oscillation during start-up
+
+Until VQ comes within about 0.1 V of lock, M7 is too weak to cancel the cross-coupled pairs, so OUT sees a negative conductance and the filter oscillates at about 400 mV peak differential (doc/system_tt.png, from the system bench at tt). The oscillation stops about 4 us after EN at tt, well before READY. It is expected behaviour of the start-up, and READY marks when the output is valid.
+
 ## Bench mistakes
 
 Three bench errors were found and fixed while the benches were brought up, each of which would have given no figure rather than a wrong one. ngspice keeps a vector only in its own analysis plot, so figures are echoed right after each analysis and values are carried across with `set`. A `save` line before the transient also limits later AC runs, so AC runs come after `save all`. `vdb(v(a)-v(b))` is a syntax error in ngspice 45, so the trim bench uses `db()`.
