@@ -43,8 +43,10 @@ it. "Schematic" figures come from the netlists in cells/ with estimated wire loa
        that follows the lock polarity. No row without mismatch sees it.
      - serious
      - None yet. The master is the slaves' cell at the slaves' channel length (see R2-1).
-     - *Not run yet.* Q over the 30 mismatch samples in both lock polarities comes with the corner
-       closure, and the case stays open in signoff/pending.
+     - A first look: the acq bench at tt on a copy of kriq_core with a 1.5 mV source in series
+       with the master's INP moved the gain at f0 from -3.18 dB to -3.53 dB, and with -1.5 mV to
+       -2.80 dB (schematic). Q over the 30 mismatch samples in both lock polarities is *not run yet*
+       and comes with the corner closure, and the case stays open in signoff/pending.
    * - DR-5
      - The loop nulls the master's chord conductance over ±v0, while the slaves work at small
        signal, so the slaves are left negative and Q rises.
