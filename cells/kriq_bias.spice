@@ -18,6 +18,7 @@ xdac_base VFREQ IREF VSS VSS sg13_lv_nmos w=21u l=2u ng=21
 
 * binary steps
 * 2, 4 and 8 fingers, 4.8% of the centre current a code at the bottom of the range
+* every trim switch is 1u/0.13u, a few kohm on, against the Mohm of the finger groups
 xdac_b0 d_b0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 xsw_b0 VFREQ TRIM0 d_b0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xdac_b1 d_b1 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
@@ -34,7 +35,7 @@ xsw_b3 VFREQ TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * fc goes as I_f to the power 0.46 here, so equal current steps would make the low
 * codes' steps too large and the high codes' too small. TRIM2 adds 1 and 2 fingers
 * to the steps of bits 0 and 1, and TRIM3 adds 2, 4 and 8 to bits 0 to 2, which keeps
-* every step between 3% and 5% of cutoff over a span of -27% to +29%.
+* every step between 3% and 5% of cutoff over a span of -27% to +28%.
 xdac_c0 d_c0 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xsc0_a s_c0 TRIM2 d_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsc0_b VFREQ TRIM0 s_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
