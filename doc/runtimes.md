@@ -15,4 +15,4 @@ Wall-clock times of one `signoff sim signoff/kriq.toml BENCH --corner CORNER` ea
 
 With the logic as its 994 transistors, the system bench at tt reached 2.4 us of simulated time in 11 minutes of CPU and then stopped on "timestep too small", which is why the logic runs in Icarus.
 
-The whole of .ci/run on a clean clone with an empty HOME took 371 s on this machine's 8 cores: 15 s to install and build the logic, a few seconds for `make test`, 319 s for the spec check of `signoff run` (every bench at every corner and the 30 offset samples, run in parallel by signoff) and 35 s for the planted fault. .ci/run prints its own total as "CI time" in its last lines.
+The whole of .ci/run on a clean clone with an empty HOME took 371 s on this machine's 8 cores: 7 s to install, 2 s to build the logic, 6 s for `make test`, 319 s for the spec check of `signoff run` (every bench at every corner and the 30 offset samples, run in parallel by signoff) and 35 s for the planted fault. .ci/run prints its own total as "CI time" in its last lines.
