@@ -6,7 +6,7 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all sim test test-python signoff dac-curve headroom clean
+.PHONY: all sim test test-python signoff dac-curve headroom blocks clean
 
 # Icarus build of the logic for d_cosim, which needs a timescale
 logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
@@ -44,6 +44,12 @@ headroom:
 # Whole macro with the logic as transistors, outside CI (hours a corner)
 sim-gates: logic
 	$(SIGNOFF) sim $(CONFIG) system --corner tt -D ctrl_netlist=build/logic/kriq_ctrl.spice
+
+# Q-loop block benches at tt, plain ngspice decks with the kit's own start-up file
+blocks:
+	cd benches/blocks && for deck in qloop_cmp qloop_gmq qloop_lock; do \
+		SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b $$deck.sp || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -59,6 +59,7 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | `make test` | The tests: the measurement and trim-search code, the logic netlist generator, and the logic's counts at 10 MHz and 50 MHz in Icarus. |
 | `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner (about 6 minutes on 8 cores). |
 | `make dac-curve`, `make headroom` | Records: the cutoff at all 16 codes at tt, and the transconductor's headroom at codes 0 and 15. |
+| `make blocks` | The Q-loop block benches at tt: comparator offset and delay, Gm cell linearity and output resistance, and the loop locking with stand-in bias currents. |
 | `make sim-gates` | The system bench with the logic as its 994 transistors, outside CI (hours a corner). |
 
 ## Pins
