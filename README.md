@@ -19,18 +19,18 @@ CLK, RST_N, EN ─► kriq_ctrl ─► PD_N, KICK (kriq_qstart), READY
 
 ## Results
 
-Every figure below comes from the schematic (cells/ with estimated wire loads, before layout), with the logic running in Icarus through d_cosim. Each was made on 2026-12-21 by `signoff sim signoff/kriq.toml BENCH --corner CORNER` on this revision's netlists, with the bench and corner named in the table, and the CI's `signoff run` repeats them. Rows that are not yet met or not yet built are listed in signoff/pending.
+Every figure below comes from the schematic (cells/ with estimated wire loads, before layout), with the logic running in Icarus through d_cosim. Each was made by `signoff run signoff/kriq.toml` in a run of .ci/run on a clean clone of revision 291881f on 2026-12-21, whose netlists are those of this revision (later commits changed comments and documents only); the bench is named in the table. The DAC curve and the untrimmed cutoffs come from `make dac-curve` and the trim bench of the same netlists. Rows that are not yet met or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -3.18 dB | -2.61 dB | -3.29 dB | acq |
+| Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -3.18 dB | -2.60 dB | -3.29 dB | acq |
 | Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.96 MHz (code 8) | 10.16 MHz (code 11) | 10.11 MHz (code 6) | trim |
-| Drift from the trimmed cutoff | 12% | 11.95% (worst of four) | | | drift at tt |
+| Drift from the trimmed cutoff | 12% | 11.92% (worst of four) | | | drift at tt |
 | VQ settling after EN | 30 us | 5.2 us | 8.8 us | 3.35 us | system |
-| VQ ripple, 18 us to 20 us | 5 mV pp | 0.015 uV | 0.033 uV | 0.067 uV | system |
+| VQ ripple, 18 us to 20 us | 5 mV pp | 0.018 uV | 0.032 uV | 0.068 uV | system |
 | Input-referred offset, sigma of 30 samples | 4 mV | 3.16 mV | | | offset at tt |
 | HD3, 100 mV peak differential at 1 MHz | -40 dBc | -45.1 dBc | -40.8 dBc | -48.1 dBc | hd3 |
-| Power at tt | 0.45 mW | 0.376 mW | | | system |
+| Power at tt | 0.45 mW | 0.375 mW | | | system |
 | Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.4 dB | 24.8 dB | 22.4 dB | system |
 | VQ settling after a +10% reference step | 30 us | 0.55 us | 0.60 us | 0.35 us | system |
 | R2 for a loop Q of 1/2 (recorded) | none | 36.5 kohm | 35.2 kohm | 38.8 kohm | loop |
@@ -39,7 +39,7 @@ Every figure below comes from the schematic (cells/ with estimated wire loads, b
 
 ![Start-up and two-tone window at tt](doc/system_tt.png)
 
-The plot is drawn by benches/plot_system.py from the system bench at tt. VQ rises from EN, dips when KICK sets C1q's polarity at 1.7 us, and locks about 5 us after EN. The output oscillates until VQ nears lock, and then carries the two tones from 20 us to 25 us and the +10% reference step at 26 us.
+The plot is drawn by benches/plot_system.py from the system bench at tt of that CI run. VQ rises from EN, dips when KICK sets C1q's polarity at 1.7 us, and locks about 5 us after EN. The output oscillates until VQ nears lock, and then carries the two tones from 20 us to 25 us and the +10% reference step at 26 us.
 
 R2 as drawn measures 33.4 kohm at tt, which gives a loop Q of 0.55 (loop bench). The loop locks to a steady VQ with no limit cycle, so the ripple is numerical. Untrimmed, the cutoff is 9.96 MHz at tt, 9.13 MHz at ss and 11.04 MHz at ff (trim bench, code 8).
 

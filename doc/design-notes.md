@@ -19,7 +19,7 @@ The NMOS M7 keeps at least 0.17 V below the integrator's ceiling, and VQ stays f
 
 ## Power over the limit at the first bias
 
-The first cut ran each transconductor side at 27 uA, and the AC exploration deck drew 382 uA from VDD at tt, 0.46 mW against the 0.45 mW limit, before the loop and the logic. The cause was sizing gm1 for the plan's 89 uS with no allowance for the replica's full-size copy. The reference diode was widened from 64 to 84 unit fingers, which lowers the centre DAC current to 5.0 uA and each side to about 23 uA. The system bench at tt (schematic) now gives 0.376 mW.
+The first cut ran each transconductor side at 27 uA, and the AC exploration deck drew 382 uA from VDD at tt, 0.46 mW against the 0.45 mW limit, before the loop and the logic. The cause was sizing gm1 for the plan's 89 uS with no allowance for the replica's full-size copy. The reference diode was widened from 64 to 84 unit fingers, which lowers the centre DAC current to 5.0 uA and each side to about 23 uA. The system bench at tt (schematic, CI run of revision 291881f) now gives 0.375 mW.
 
 ## Q too high at lock
 
@@ -47,11 +47,11 @@ The first DAC followed the plan's example, a fixed part of 26 unit fingers, two 
 
 ## Ripple measured over the tone start
 
-The system bench first printed a VQ ripple of 1.35 mV at tt. The measurement window ran up to the start of the tone measurement at 21 us, while the tones start at 20 us, so it measured the loop's response to the tones. The window is now set explicitly to 18 us to 20 us, where the ripple is 0.015 uV at tt. The loop locks to a steady VQ with no limit cycle.
+The system bench first printed a VQ ripple of 1.35 mV at tt. The measurement window ran up to the start of the tone measurement at 21 us, while the tones start at 20 us, so it measured the loop's response to the tones. The window is now set explicitly to 18 us to 20 us, where the ripple is 0.018 uV at tt (CI run of revision 291881f). The loop locks to a steady VQ with no limit cycle.
 
 ## Supply sensitivity of the cutoff
 
-The drift bench at tt gives 11.95% at -40 C and 1.32 V, inside the 12% row with little margin. Most of it comes from the supply: at -40 C the cutoff moves by 5.5% from 1.08 V to 1.32 V, because M3's source-drain voltage follows VDD while the VFREQ diode's does not, and M3's output resistance at L = 2 um is low. A longer M3 or a diode that copies M3's drain voltage would reduce it.
+The drift bench at tt (CI run of revision 291881f) gives 11.92% at -40 C and 1.32 V, inside the 12% row with little margin. Most of it comes from the supply: at -40 C the cutoff moves by 5.1% from 1.08 V to 1.32 V, because M3's source-drain voltage follows VDD while the VFREQ diode's does not, and M3's output resistance at L = 2 um is low. A longer M3 or a diode that copies M3's drain voltage would reduce it.
 
 ## Filter oscillation during start-up
 
