@@ -4,7 +4,7 @@ LOGIC_BUILD := build/logic
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
-CTRL_PORTS := CLK RST_N EN CMP PD_N KICK READY
+CTRL_PORTS := CLK RST_N EN CMP PD_N AZ QEN KICK READY OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0
 CTRL_CLOCKS_MHZ := 10 50
 YOSYS ?= yosys
 IVERILOG ?= iverilog
@@ -44,7 +44,7 @@ $(LOGIC_BUILD)/sg13g2_stdcell_zero_delay.v: $(STDCELL)/verilog/sg13g2_stdcell.v
 
 $(LOGIC_BUILD)/counts_gate_tb.vvp: tests/ctrl/counts_tb.sv $(LOGIC_BUILD)/kriq_ctrl.v \
 		$(LOGIC_BUILD)/sg13g2_stdcell_zero_delay.v $(STDCELL)/verilog/sg13g2_udp.v
-	$(IVERILOG) -g2012 -Wno-timescale -o $@ $^
+	$(IVERILOG) -g2012 -Wno-timescale -DGATE_LEVEL -o $@ $^
 
 ctrl-counts-gate: $(LOGIC_BUILD)/counts_gate_tb.vvp
 	set -e; for mhz in $(CTRL_CLOCKS_MHZ); do $(VVP) -n $< +clk_mhz=$$mhz; done
