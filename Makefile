@@ -6,7 +6,7 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all sim test test-python signoff dac-curve headroom blocks clean
+.PHONY: all sim test test-python signoff dac-curve headroom blocks layout clean
 
 # Icarus build of the logic for d_cosim, which needs a timescale
 logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
@@ -28,6 +28,14 @@ test: logic test-python ctrl-counts
 
 test-python:
 	$(PYTHON) -m pytest -v tests
+
+# Drawn core, from the layout script
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/kriq_core.gds
+
+build/gds/kriq_core.gds: layout/kriq_core.py
+	$(KLAYOUT_PYTHON) layout/kriq_core.py $@
 
 # Full sign-off, every bench at every corner
 signoff: logic
