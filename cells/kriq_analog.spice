@@ -1,6 +1,6 @@
 * KRIQ analog section
 .subckt kriq_analog INP INN OUTP OUTN VCM IREF TRIM3 TRIM2 TRIM1 TRIM0 PD_N KICK CMP VQ VDD VSS
-xfilter INP INN OUTP OUTN MP MN VCM VFREQ VQ VDD VSS kriq_filter
+xfilter INP INN OUTP OUTN MP MN VCM VFREQ VQ IREF PD_N VDD VSS kriq_filter
 xqloop MP MN VCM IBC IBGA IBGB KICK PD_N CMP VQ VDD VSS kriq_qloop
 xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 PD_N VFREQ IBC IBGA IBGB VQ VDD VSS kriq_bias
 

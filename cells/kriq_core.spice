@@ -1,19 +1,21 @@
 * KRIQ transconductor core
-.subckt kriq_core INP INN N1P N1N OUTP OUTN MP MN VCM VFREQ VQ VDD VSS
+.subckt kriq_core INP INN N1P N1N OUTP OUTN MP MN VCM VFREQ VQ VCN1 VCOUT VDD VSS
 
 * input integrator S1
-xs1 INP INN N1P N1N VFREQ VQ VDD VSS kriq_ota
+xs1 INP INN N1P N1N VFREQ VQ VCN1 VDD VSS kriq_ota
 * feedback S2, inputs crossed for -OUT
-xs2 OUTN OUTP N1P N1N VFREQ VQ VDD VSS kriq_ota
+xs2 OUTN OUTP N1P N1N VFREQ VQ VCN1 VDD VSS kriq_ota
 * damping S3, inputs crossed for -N1
-xs3 N1N N1P N1P N1N VFREQ VQ VDD VSS kriq_ota
+xs3 N1N N1P N1P N1N VFREQ VQ VCN1 VDD VSS kriq_ota
 * output integrator S4
-xs4 N1P N1N OUTP OUTN VFREQ VQ VDD VSS kriq_ota
+xs4 N1P N1N OUTP OUTN VFREQ VQ VCOUT VDD VSS kriq_ota
 
 * Q-loop master, zero input
-xmaster VCM VCM MP MN VFREQ VQ VDD VSS kriq_ota
+* its correction sources sit on VFREQ, the slaves' centre current
+xmaster VCM VCM MP MN VFREQ VQ VFREQ VDD VSS kriq_ota
 * replica, inputs and outputs tied, sets VCM
-xreplica VCM VCM VCM VCM VFREQ VQ VDD VSS kriq_ota
+* correction sources on VFREQ too, so it carries the full side current
+xreplica VCM VCM VCM VCM VFREQ VQ VFREQ VDD VSS kriq_ota
 
 * end dummies
 * one NMOS and one PMOS column at each end of the row, shorted off

@@ -1,6 +1,9 @@
 * KRIQ biquad with its capacitors
-.subckt kriq_filter INP INN OUTP OUTN MP MN VCM VFREQ VQ VDD VSS
-xcore INP INN N1P N1N OUTP OUTN MP MN VCM VFREQ VQ VDD VSS kriq_core
+.subckt kriq_filter INP INN OUTP OUTN MP MN VCM VFREQ VQ IREF PD_N VDD VSS
+xcore INP INN N1P N1N OUTP OUTN MP MN VCM VFREQ VQ VCN1 VCOUT VDD VSS kriq_core
+
+* common-mode correction of N1 and OUT against the master
+xcmfb N1P N1N OUTP OUTN MP MN IREF PD_N VCN1 VCOUT VDD VSS kriq_cmfb
 
 * integrating capacitors
 * C1 MIM, 0.41 pF: the five cells on N1 add more than this
@@ -15,4 +18,7 @@ cw_n1p N1P VSS 10f
 cw_n1n N1N VSS 10f
 cw_outp OUTP VSS 10f
 cw_outn OUTN VSS 10f
+* VCN1 runs along S1 to S3
+cw_vcn1 VCN1 VSS 15f
+cw_vcout VCOUT VSS 5f
 .ends kriq_filter

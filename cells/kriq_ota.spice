@@ -1,5 +1,5 @@
 * KRIQ balanced transconductor
-.subckt kriq_ota INP INN OUTP OUTN VFREQ VQ VDD VSS
+.subckt kriq_ota INP INN OUTP OUTN VFREQ VQ VC VDD VSS
 
 * input pair
 * 15 uA a side at gm/Id near 13 for gm1 near 200 uS, 24 um2 for 0.8 mV of pair offset
@@ -7,9 +7,15 @@ xm1 OUTN INP VSS VSS sg13_lv_nmos w=12u l=2u ng=2
 xm2 OUTP INN VSS VSS sg13_lv_nmos w=12u l=2u ng=2
 
 * current sources
-* 4x the VFREQ diode (2u/2u), 2u fingers to match it, 16 um2 keeps their share of offset near 0.4 mV
-xm3 OUTN VFREQ VDD VDD sg13_lv_pmos w=8u l=2u ng=4
-xm4 OUTP VFREQ VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+* 3x the VFREQ diode (2u/2u); with M8 the four 2u fingers keep the first cut's 16 um2 and offset share
+xm3 OUTN VFREQ VDD VDD sg13_lv_pmos w=6u l=2u ng=3
+xm4 OUTP VFREQ VDD VDD sg13_lv_pmos w=6u l=2u ng=3
+
+* common-mode correction sources
+* the fourth finger of each side on VC: a quarter of the side current at VC = VFREQ,
+* so the correction can both add and remove current around the centre
+xm8 OUTN VC VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+xm9 OUTP VC VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * cross-coupled pair
 * 0.73 of M1's width at the same Vgs and L: g5/gm1 = 0.73 holds the common-mode loop gain near 0.45

@@ -1,0 +1,67 @@
+* KRIQ common-mode correction loops
+.subckt kriq_cmfb N1P N1N OUTP OUTN MP MN IREF PD_N VCN1 VCOUT VDD VSS
+
+* sense pairs
+* 1.2 Mohm a side, 0.42 uS differential on each node, the same on N1, OUT and the master
+xrs_n1p N1P SN1 VSS rppd w=0.5u l=118u b=19
+xrs_n1n N1N SN1 VSS rppd w=0.5u l=118u b=19
+xrs_outp OUTP SOUT VSS rppd w=0.5u l=118u b=19
+xrs_outn OUTN SOUT VSS rppd w=0.5u l=118u b=19
+xrs_mp MP SM VSS rppd w=0.5u l=118u b=19
+xrs_mn MN SM VSS rppd w=0.5u l=118u b=19
+
+* bias
+* 4 fingers on IREF, 0.48 uA into the PMOS diode
+xbn PB IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
+* two 1u/4u fingers, 0.24 uA a finger for the tails and second stages
+xbp PB PB VDD VDD sg13_lv_pmos w=2u l=4u ng=2
+* PD_N low turns the tails off
+xbp_off PB PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+
+* N1 error amplifier
+* tail 1.44 uA, low overdrive for the tail's 0.15 V at ss_cold
+xt1 T1 PB VDD VDD sg13_lv_pmos w=6u l=4u ng=6
+* input pair in weak inversion, 128 um2 each for 0.2 mV of pair offset; bulk on the tail
+* N1's sense on the output side, because the second stage inverts
+xa1 D1 SM T1 T1 sg13_lv_pmos w=32u l=4u ng=4
+xa2 E1 SN1 T1 T1 sg13_lv_pmos w=32u l=4u ng=4
+* mirror load, long and in strong inversion so its offset share stays near 0.1 mV
+xa3 D1 D1 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
+xa4 E1 D1 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
+* second stage at the mirror's current density, so E1 rests at D1 and the pair has no systematic offset
+xa5 VCN1 E1 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
+xa6 VCN1 PB VDD VDD sg13_lv_pmos w=3u l=4u ng=3
+* Miller capacitor, 3.3 pF for a unity gain near 350 kHz, and its zero moved into the left half plane
+xcc1 E1 Z1 cap_cmim w=47u l=47u
+xrz1 Z1 VCN1 VSS rppd w=0.5u l=59u b=9
+* PD_N low turns the correction sources off
+xvc1_off VCN1 PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+
+* OUT error amplifier
+* the same stages at a third of the current: OUT's loop runs at about a quarter of N1's
+* bandwidth, because the two nodes drive each other through S2 and S4
+xt2 T2 PB VDD VDD sg13_lv_pmos w=2u l=4u ng=2
+xb1 D2 SM T2 T2 sg13_lv_pmos w=32u l=4u ng=4
+xb2 E2 SOUT T2 T2 sg13_lv_pmos w=32u l=4u ng=4
+xb3 D2 D2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
+xb4 E2 D2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
+xb5 VCOUT E2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
+xb6 VCOUT PB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+xcc2 E2 Z2 cap_cmim w=47u l=47u
+xrz2 Z2 VCOUT VSS rppd w=0.5u l=59u b=9
+xvc2_off VCOUT PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+
+* wire loads
+cw_sn1 SN1 VSS 5f
+cw_sout SOUT VSS 5f
+cw_sm SM VSS 5f
+cw_pb PB VSS 5f
+cw_t1 T1 VSS 3f
+cw_t2 T2 VSS 3f
+cw_d1 D1 VSS 3f
+cw_d2 D2 VSS 3f
+cw_e1 E1 VSS 3f
+cw_e2 E2 VSS 3f
+cw_z1 Z1 VSS 2f
+cw_z2 Z2 VSS 2f
+.ends kriq_cmfb
