@@ -7,10 +7,17 @@ vcmoff cmy cmx dc 0
 vinp sp cmy dc 0 ac 0.5
 vinn sn cmy dc 0 ac -0.5
 
+* master output forcing, open during the transient
+* the correction loops follow the master's common mode, so the AC runs hold the master at its lock point
+rforce xdut.mp mpf 1e15
+vforce mpf xdut.mn dc 0
+
 .control
 set num_threads=1
-save v(vq) v(outp) v(outn) v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(vcm)
+save v(vq) v(outp) v(outn) v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(vcm) v(xdut.mp) v(xdut.mn)
 tran 2n 20u
+let vc1q = v(xdut.mp)-v(xdut.mn)
+meas tran v0_signed avg vc1q from=15u to=16u
 
 * settled loop
 meas tran vq_lock avg v(vq) from=15u to=16u
@@ -40,6 +47,8 @@ let vsupply = @vdd[dc]
 alter vpd_n_ac dc = $&vsupply
 alter rhold = 1
 alter vhold dc = $&vq_lock
+alter rforce = 1
+alter vforce dc = $&v0_signed
 ac dec 100 100k 100meg
 let h = v(outp)-v(outn)
 let hdb = vdb(h)

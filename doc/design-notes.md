@@ -60,3 +60,32 @@ Until VQ comes within about 0.1 V of lock, M7 is too weak to cancel the cross-co
 ## Bench mistakes
 
 Three bench errors were found and fixed while the benches were brought up, each of which would have given no figure rather than a wrong one. ngspice keeps a vector only in its own analysis plot, so figures are echoed right after each analysis and values are carried across with `set`. A `save` line before the transient also limits later AC runs, so AC runs come after `save all`. `vdb(v(a)-v(b))` is a syntax error in ngspice 45, so the trim bench uses `db()`.
+
+## Q followed the input common mode
+
+With the input common mode 10 mV above VCM, N1 moved by -5.6 mV and OUT by +7.1 mV, and the acq bench gave a gain at f0 of -5.07 dB at tt and -5.73 dB at ss_cold (schematic); 10 mV below, -1.51 dB and +0.02 dB. The cause is that the cells have no tail, so S1's change of input current lands on M5 and M6, and every slave's M7 source and M5 current follow the node voltages while the master's do not.
+
+N1 and OUT now each have a correction loop (kriq_cmfb). Each node's common mode is sensed by two 1.2 Mohm rppd resistors, and the master's outputs carry the same pair, which is the loops' reference. The fourth 2u/2u finger of each transconductor's PMOS source (M8, M9) is driven by the loop instead of VFREQ, so the correction sits at a quarter of the side current and can add or remove current. The master's and the replica's fingers sit on VFREQ, so every cell carries the same output conductance and the replica's current is unchanged. The cmfb bench (schematic) gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Q shift at VCM ± 10 mV | 0.037 dB | 0.048 dB | 0.035 dB |
+| N1 to the master's common mode | 0.04 mV | -0.03 mV | 0.08 mV |
+| OUT to the master's common mode | 0.15 mV | -0.18 mV | 0.13 mV |
+| Phase margin, N1 loop | 97 deg | 106 deg | 86 deg |
+| Phase margin, OUT loop | 86 deg | 91 deg | 80 deg |
+| Overshoot after a 10 mV step, worse of N1 and OUT | 9.1% | 8.1% | 17.8% |
+
+## Systematic offset of the first error amplifier
+
+The first amplifier was a five-transistor stage, and it held N1 2.6 mV above the master's common mode at tt (operating point of the acq fixture, schematic), which is about 0.9 dB of Q. Its gain was only 72, and its mirror's diode sat at 0.28 V while its output sat near VFREQ (0.48 V), so the drain voltages differed by 0.2 V. A second stage whose NMOS copies the mirror at the same current density now holds the first stage's output at the diode's voltage. The systematic offset is below 0.07 mV at every corner and the gain is about 4000 (block run of kriq_cmfb with ideal inputs, schematic).
+
+## The two correction loops drove each other
+
+With both amplifiers at the same bandwidth (unity near 200 kHz), the cmfb bench showed a phase margin of 30 deg and the step oscillated at tt (schematic). N1 and OUT drive each other through S2 and S4, so each loop's gain, measured with the other closed, holds the other's resonance. Opening OUT's loop restored N1's to a clean integrator, and a first-stage pole (the mirror's 3 pF of gate at 7 uS) and the Miller capacitor's right-half-plane zero took the rest of the phase. The mirror is now 4u/24u, a 300 kohm rppd moves the zero into the left half plane, and OUT's amplifier runs at a third of N1's current, so that its loop is about a quarter as fast.
+
+The slower OUT loop integrates the fast excursion that N1's recovery causes at OUT, and then pulls OUT past its start (17.8% at ff_hot, cmfb bench, schematic). A slower OUT loop lowers that, but OUT then does not settle from start-up before 16 us, because VCOUT starts from VDD and slews on 0.48 uA into 3.3 pF. Swapping the roles (a slow N1 loop) was worse (29% to 40%). Presetting VCN1 and VCOUT near VFREQ during power-down would remove the slew and allow a slower OUT loop.
+
+## Q moved when the slaves followed the master
+
+The master at lock has ±v0 across C1q, and its cross-coupled pair then lowers its common mode by 3.3 mV at tt and 3.9 mV at ss_cold against VCM. The slaves now follow it, so their M7 source drops by the same amount and the acq bench's gain at f0 fell from -3.18 dB to -4.13 dB at tt and -4.45 dB at ss_cold (schematic, master held at its lock point in the AC runs). The acq bench now holds the master at v0 in its AC runs, as the loop bench does, because with the master at zero its common mode is that of VCM and the slaves' state is not the one of the real loop. The C1 MIM was raised to 19 um a side and the C2 MIM cut to 36 um, which brings the gain at f0 to -3.16 dB at tt, -3.42 dB at ss_cold and -2.84 dB at ff_hot (acq bench, schematic).
