@@ -89,3 +89,7 @@ The slower OUT loop integrates the fast excursion that N1's recovery causes at O
 ## Q moved when the slaves followed the master
 
 The master at lock has ±v0 across C1q, and its cross-coupled pair then lowers its common mode by 3.3 mV at tt and 3.9 mV at ss_cold against VCM. The slaves now follow it, so their M7 source drops by the same amount and the acq bench's gain at f0 fell from -3.18 dB to -4.13 dB at tt and -4.45 dB at ss_cold (schematic, master held at its lock point in the AC runs). The acq bench now holds the master at v0 in its AC runs, as the loop bench does, because with the master at zero its common mode is that of VCM and the slaves' state is not the one of the real loop. The C1 MIM was raised to 19 um a side and the C2 MIM cut to 36 um, which brings the gain at f0 to -3.16 dB at tt, -3.42 dB at ss_cold and -2.84 dB at ff_hot (acq bench, schematic).
+
+## HD3 fell with the correction loops
+
+With the loops in place, the hd3 bench gives -42.1 dBc at tt, -35.6 dBc at ss_cold and -46.1 dBc at ff_hot (schematic), against -45.1, -40.8 and -48.1 dBc before, so ss_cold now misses the -40 dBc row. The signal's own common-mode shift at OUT is smaller (-1.9 mV at tt, -2.7 mV at ss_cold, against about 5 mV before), so that shift is not what grew. What changed is the slaves' operating point: they now sit at the master's common mode, 3.3 mV (tt) to 3.9 mV (ss_cold) below VCM, with the correction fingers adding 1 uA to 1.5 uA a side on N1 and OUT, and C1 and C2 were retuned for the lower Q. The dominant term is not yet found. A run with the loops referred to VCM instead of the master was not valid (the sense pair then loads the replica's output), so it decides nothing.
