@@ -6,7 +6,7 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all sim test test-python signoff dac-curve headroom blocks layout clean
+.PHONY: all sim test test-python signoff dac-curve headroom blocks layout crossings clean
 
 # Icarus build of the logic for d_cosim, which needs a timescale
 logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
@@ -48,6 +48,10 @@ dac-curve:
 # Transconductor headroom at codes 0 and 15, at every corner
 headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom
+
+# Shortest benches at the crossings of the ranges and at codes 0 and 15, outside CI
+crossings: logic layout
+	benches/crossings.sh
 
 # Whole macro with the logic as transistors, outside CI (hours a corner)
 sim-gates: logic

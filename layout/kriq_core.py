@@ -46,27 +46,29 @@ OTA_GROUPS = [
     # M7 triode device
     ("nmos", 4.0, ["VQ"], ["OUTP", "OUTN"]),
     ("ntap",),
-    # M3/M4 current sources, two rows of 2u fingers
-    ("pmos", 2.0, ["VFREQ"] * 4, ["OUTN", "VDD", "OUTP", "VDD", "OUTN"]),
-    ("pmos", 2.0, ["VFREQ"] * 4, ["OUTP", "VDD", "OUTN", "VDD", "OUTP"]),
+    # M3/M4 current sources and the M8/M9 correction fingers, 2u fingers in
+    # two rows, each side three on VFREQ and one on VC placed diagonally
+    ("pmos", 2.0, ["VFREQ", "VFREQ", "VFREQ", "VC"], ["OUTN", "VDD", "OUTP", "VDD", "OUTN"]),
+    ("pmos", 2.0, ["VC", "VFREQ", "VFREQ", "VFREQ"], ["OUTP", "VDD", "OUTN", "VDD", "OUTP"]),
 ]
 
 # cell nets in the order of the vertical Metal3 lines of a column
-OTA_NETS = ["VSS", "INP", "INN", "OUTN", "OUTP", "VQ", "VFREQ", "VDD"]
+OTA_NETS = ["VSS", "INP", "INN", "OUTN", "OUTP", "VQ", "VFREQ", "VC", "VDD"]
 
 # columns in common-centroid order, each mapping the cell's nets to the core's
 SLAVE_PORTS = {
-    "S1": {"INP": "INP", "INN": "INN", "OUTP": "N1P", "OUTN": "N1N"},
-    "S2": {"INP": "OUTN", "INN": "OUTP", "OUTP": "N1P", "OUTN": "N1N"},
-    "S3": {"INP": "N1N", "INN": "N1P", "OUTP": "N1P", "OUTN": "N1N"},
-    "S4": {"INP": "N1P", "INN": "N1N", "OUTP": "OUTP", "OUTN": "OUTN"},
-    "MASTER": {"INP": "VCM", "INN": "VCM", "OUTP": "MP", "OUTN": "MN"},
-    "REPLICA": {"INP": "VCM", "INN": "VCM", "OUTP": "VCM", "OUTN": "VCM"},
+    "S1": {"INP": "INP", "INN": "INN", "OUTP": "N1P", "OUTN": "N1N", "VC": "VCN1"},
+    "S2": {"INP": "OUTN", "INN": "OUTP", "OUTP": "N1P", "OUTN": "N1N", "VC": "VCN1"},
+    "S3": {"INP": "N1N", "INN": "N1P", "OUTP": "N1P", "OUTN": "N1N", "VC": "VCN1"},
+    "S4": {"INP": "N1P", "INN": "N1N", "OUTP": "OUTP", "OUTN": "OUTN", "VC": "VCOUT"},
+    "MASTER": {"INP": "VCM", "INN": "VCM", "OUTP": "MP", "OUTN": "MN", "VC": "VFREQ"},
+    "REPLICA": {"INP": "VCM", "INN": "VCM", "OUTP": "VCM", "OUTN": "VCM", "VC": "VFREQ"},
 }
 COLUMNS = ["DUMMY", "S1", "S3", "MASTER", "REPLICA", "S2", "S4", "DUMMY"]
 
 # core ports, one Metal2 track each below the columns
-TRACKS = ["VSS", "INP", "INN", "N1P", "N1N", "OUTP", "OUTN", "MP", "MN", "VCM", "VQ", "VFREQ", "VDD"]
+TRACKS = ["VSS", "INP", "INN", "N1P", "N1N", "OUTP", "OUTN", "MP", "MN", "VCM", "VQ", "VFREQ", "VCN1", "VCOUT",
+          "VDD"]
 
 
 def um(value):
@@ -195,6 +197,7 @@ def build():
     columns_y = track_y[TRACKS[-1]] + 1.5
     x = 0.0
     nwell = []
+    span = {}
     for name in COLUMNS:
         lines, nets, reach, pmos_bottom, top = core.column(x, columns_y, name)
 
@@ -206,6 +209,7 @@ def build():
             track = track_y[nets[net]]
             core.box(METAL3, line_x - 0.15, track - 0.2, line_x + 0.15, max(levels) + 0.2)
             core.via23(line_x, track)
+            span.setdefault(nets[net], []).append(line_x)
         nwell.append((x - 0.4, pmos_bottom - 0.6, x + column_width, top - 0.4))
         x += column_width
 
@@ -213,11 +217,13 @@ def build():
     core.box(NWELL, min(b[0] for b in nwell), min(b[1] for b in nwell),
              max(b[2] for b in nwell), max(b[3] for b in nwell))
 
-    # core tracks with their pin labels
+    # Draw each core track only over the columns that use it, to keep the
+    # wiring capacitance of N1 and OUT low, and label it at its left end.
     label_layer = core.layout.layer(*METAL2_LABEL)
     for net, y in track_y.items():
-        core.box(METAL2, -1.0, y - 0.15, x, y + 0.15)
-        core.top.shapes(label_layer).insert(db.Text(net, db.Trans(um(-0.8), um(y))))
+        left, right = min(span[net]) - 0.4, max(span[net]) + 0.4
+        core.box(METAL2, left, y - 0.15, right, y + 0.15)
+        core.top.shapes(label_layer).insert(db.Text(net, db.Trans(um(left + 0.2), um(y))))
     return core
 
 
