@@ -23,6 +23,7 @@ xm5 OUTN OUTP VSS VSS sg13_lv_nmos w=8.8u l=2u ng=2
 xm6 OUTP OUTN VSS VSS sg13_lv_nmos w=8.8u l=2u ng=2
 
 * triode conductance
-* W/L 2 at L 2u cancels -gm5/2 near VQ 0.7 V at tt, and near 0.8 V at ss_cold with VDD 1.08 V
-xm7 OUTP VQ OUTN VSS sg13_lv_nmos w=4u l=2u ng=1
+* W/L 1.5 cancels -gm5/2 near VQ 0.65 V at tt and 0.73 V at ss_cold; L 6u keeps the halo
+* pockets a small part of the channel, whose triode third order set HD3 at L 2u
+xm7 OUTP VQ OUTN VSS sg13_lv_nmos w=9u l=6u ng=1
 .ends kriq_ota

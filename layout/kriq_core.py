@@ -35,7 +35,8 @@ GROUP_GAP = 1.0
 
 # Groups of one transconductor column, bottom to top. Each group is one
 # PCell; gates and diffusions name the cell's nets finger by finger, so
-# pairs are interdigitated A B B A with their sources shared.
+# pairs are interdigitated A B B A with their sources shared. A fifth
+# entry gives the channel length in um where it is not 2.
 OTA_GROUPS = [
     ("ptap",),
     # M1/M2 input pair, 6u fingers
@@ -43,8 +44,8 @@ OTA_GROUPS = [
     # M5/M6 cross-coupled pair, 4.4u fingers
     ("nmos", 4.4, ["OUTP", "OUTN", "OUTN", "OUTP"], ["OUTN", "VSS", "OUTP", "VSS", "OUTN"]),
     ("ptap",),
-    # M7 triode device
-    ("nmos", 4.0, ["VQ"], ["OUTP", "OUTN"]),
+    # M7 triode device, one 9u finger at L 6u
+    ("nmos", 9.0, ["VQ"], ["OUTP", "OUTN"], 6.0),
     ("ntap",),
     # M3/M4 current sources and the M8/M9 correction fingers, 2u fingers in
     # two rows, each side three on VFREQ and one on VC placed diagonally
@@ -90,10 +91,10 @@ class Core:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def device(self, kind, finger_width, fingers):
-        key = (kind, finger_width, fingers)
+    def device(self, kind, finger_width, fingers, length):
+        key = (kind, finger_width, fingers, length)
         if key not in self.devices:
-            params = {"w": f"{finger_width * fingers:.3f}u", "l": "2u", "ng": str(fingers)}
+            params = {"w": f"{finger_width * fingers:.3f}u", "l": f"{length:g}u", "ng": str(fingers)}
             cell = self.layout.create_cell(kind, "SG13_dev", params)
             if cell is None:
                 raise RuntimeError(f"the kit's {kind} PCell was not found")
@@ -111,11 +112,12 @@ class Core:
         self.square(METAL3, x, y, 0.40)
 
     # One group: the PCell, its gate straps below, its diffusion straps over it
-    def group(self, x0, y0, kind, finger_width, gates, diffusions, lines):
+    def group(self, x0, y0, kind, finger_width, gates, diffusions, lines, length=2.0):
         fingers = len(gates)
-        cell = self.device(kind, finger_width, fingers)
+        pitch = PITCH + length - 2.0
+        cell = self.device(kind, finger_width, fingers, length)
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x0), um(y0))))
-        width = max(PITCH * fingers + 0.30, LINE_PITCH * len(OTA_NETS) + 0.30)
+        width = max(pitch * fingers + 0.30, LINE_PITCH * len(OTA_NETS) + 0.30)
         taps = {}
 
         # strap each gate net below the group
@@ -125,8 +127,8 @@ class Core:
             for k, gate in enumerate(gates):
                 if gate != net:
                     continue
-                left = x0 + 0.34 + PITCH * k
-                self.box(GATPOLY, left, y0 - 0.18, left + 2.0, y - 0.25)
+                left = x0 + 0.34 + pitch * k
+                self.box(GATPOLY, left, y0 - 0.18, left + length, y - 0.25)
                 for position in (0.5, 1.0, 1.5):
                     self.square(CONT, left + position, y, CONT_SIZE)
             self.box(METAL1, x0 - 0.1, y - STRAP / 2, x0 + width + 0.1, y + STRAP / 2)
@@ -140,7 +142,7 @@ class Core:
             y = y0 + 0.35 + level * SD_PITCH
             for k, diffusion in enumerate(diffusions):
                 if diffusion == net:
-                    x = x0 + 0.15 + PITCH * k
+                    x = x0 + 0.15 + pitch * k
                     self.square(METAL1, x, y, 0.29)
                     self.square(VIA1, x, y, VIA_SIZE)
             self.box(METAL2, x0 - 0.1, y - STRAP / 2, x0 + width + 0.1, y + STRAP / 2)
@@ -176,14 +178,14 @@ class Core:
                 reach[net].append(y + 0.8)
                 y += 1.3 + GROUP_GAP
                 continue
-            kind, finger_width, gates, diffusions = entry
+            kind, finger_width, gates, diffusions, *length = entry
             gate_levels = len(dict.fromkeys(gates))
             if name == "DUMMY":
                 rail = "VDD" if kind == "pmos" else "VSS"
                 gates = [rail] * len(gates)
                 diffusions = [rail] * len(diffusions)
             y_device = y + 0.55 + (gate_levels - 1) * GATE_PITCH + 0.45
-            taps, _ = self.group(x0, y_device, kind, finger_width, gates, diffusions, lines)
+            taps, _ = self.group(x0, y_device, kind, finger_width, gates, diffusions, lines, *length)
             for net, levels in taps.items():
                 reach[net].extend(levels)
             y = y_device + finger_width + GROUP_GAP

@@ -92,4 +92,35 @@ The master at lock has ±v0 across C1q, and its cross-coupled pair then lowers i
 
 ## HD3 fell with the correction loops
 
-With the loops in place, the hd3 bench gives -42.1 dBc at tt, -35.6 dBc at ss_cold and -46.1 dBc at ff_hot (schematic), against -45.1, -40.8 and -48.1 dBc before, so ss_cold now misses the -40 dBc row. The signal's own common-mode shift at OUT is smaller (-1.9 mV at tt, -2.7 mV at ss_cold, against about 5 mV before), so that shift is not what grew. What changed is the slaves' operating point: they now sit at the master's common mode, 3.3 mV (tt) to 3.9 mV (ss_cold) below VCM, with the correction fingers adding 1 uA to 1.5 uA a side on N1 and OUT, and C1 and C2 were retuned for the lower Q. The dominant term is not yet found. A run with the loops referred to VCM instead of the master was not valid (the sense pair then loads the replica's output), so it decides nothing.
+With the loops in place, the hd3 bench gave -42.1 dBc at tt, -35.6 dBc at ss_cold and -46.1 dBc at ff_hot (schematic), against -45.1, -40.8 and -48.1 dBc before, so ss_cold missed the -40 dBc row. The signal's own common-mode shift at OUT was smaller (-1.9 mV at tt, -2.7 mV at ss_cold, against about 5 mV before), so that shift is not what grew.
+
+The dominant term was found on copies of the hd3 deck at ss_cold (schematic), each changing one thing:
+
+| Run | HD3 (dBc) |
+|---|---|
+| Bench as it was, window 16 us to 18 us | -35.6 |
+| The same run to 40 us, window 36 us to 38 us | -36.5 |
+| VCN1 and VCOUT held from 13.9 us at their values before the tone | -40.6 |
+| VCN1 and VCOUT held at the values the loops reach with the tone | -37.8 |
+| As above, VQ held as well | -40.5 (values before the tone) |
+| VCOUT held 20 mV lower, N1 6.5 mV and OUT 2.7 mV off VCM | -41.7 |
+| VCN1 held 20 mV higher, N1 10.2 mV below VCM and OUT 2.7 mV above | -48.2 |
+| VCN1 held 20 mV lower, N1 0.9 mV above VCM and OUT 10.2 mV below | -32.7 |
+| M7 3u/2u, 5u/2u, 8u/4u (loops active) | -37.0, -34.2, -39.1 |
+| M7 10u/5u, 9u/6u, 12u/6u, 16u/8u | -43.4, -58.2, -45.8, -41.8 |
+| M7 3u/2u with 0.22 pF from each output to VQ | -47.7 |
+| M7 3u/2u with 0.22 pF from each output to VSS, or 0.11 pF across | -36.4, -36.8 |
+| M7 9u/6u with VQ held from 13.9 us | -36.3 |
+
+The square-law input pairs of S1 and S2 both carry the full swing, so their common-mode currents add on N1, which carries a 2 MHz common-mode ripple of 5.4 mV at ss_cold and 3.5 mV at tt. That ripple modulates the N1 cells' M7 (their gate-source voltage is VQ less the common mode) and S4's input pair, and it is the dominant HD3 term. Its third order partly cancels against the terms that the DC common modes set, which is why HD3 followed N1's common mode less OUT's in the held runs: before the loops the tone pulled N1 about 5 mV below OUT, and the loops now hold both at the master. The loops' own response at 2 MHz costs about 1 dB more, and the OUT loop is still settling in the bench's window (another 0.9 dB).
+
+M7 is now 9u/6u. Its gate capacitance (0.25 pF a side against 0.03 pF) lets VQ, which sits behind R2, follow N1's ripple: VQ's 2 MHz ripple rose from 0.63 mV to 3.45 mV at ss_cold, and the modulation of every M7 that follows cancels most of the third order. The runs above show that it is the capacitance to VQ, not the length, that matters, and with VQ held at 2 MHz the old figure returns, so R2 and the capacitance on VQ are part of the HD3 budget and must be kept when the loop is retuned or VQ is drawn. The extra gate capacitance lowered f0 by 12%, so the C1 MIM was cut to 15.5 um a side and the C2 MIM to 34 um. W/L 1.5 needs a little more overdrive, but the longer channel's lower threshold brings VQ at lock down from 0.764 V to 0.731 V at ss_cold.
+
+| Figure (schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| HD3, hd3 bench | -55.8 dBc | -56.4 dBc | -63.0 dBc |
+| HD3, same deck run to 30 us, window 28 us to 30 us | -53.5 dBc | -48.0 dBc | -62.1 dBc |
+| Gain at f0, acq bench | -3.16 dB | -3.52 dB | -2.73 dB |
+| Cutoff at code 8, acq bench | 9.88 MHz | 8.68 MHz | 10.93 MHz |
+
+At code 15 (ss_cold) HD3 is -50.1 dBc in the bench's window and -47.5 dBc settled, and at code 0 (ff_hot) -51.2 and -50.8 dBc (copies of the hd3 deck). The offset bench gives 1.87 mV sigma over 30 samples at tt, and the noise bench 168 uV at tt (157 uV before). VQ settles to 2 mV in 5.4 us at tt and 9.0 us at ss_cold from EN (hd3 deck, before the tone), against 5.3 us and 8.9 us before. The loop bench's reading of R2 (the real part of VQ's admittance at 20 MHz) now includes the path through the M7 gate capacitance to the outputs and gives 16.4 kohm at tt instead of the drawn 33.4 kohm, so that figure no longer measures R2.
