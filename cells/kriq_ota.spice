@@ -23,7 +23,7 @@ xm5 OUTN OUTP VSS VSS sg13_lv_nmos w=8.8u l=2u ng=2
 xm6 OUTP OUTN VSS VSS sg13_lv_nmos w=8.8u l=2u ng=2
 
 * triode conductance
-* W/L 1.5 cancels -gm5/2 near VQ 0.65 V at tt and 0.73 V at ss_cold; L 6u keeps the halo
-* pockets a small part of the channel, whose triode third order set HD3 at L 2u
+* W/L 1.5 cancels -gm5/2 near VQ 0.65 V at tt and 0.73 V at ss_cold. The 54 um2 of gate
+* let VQ, behind R2, follow N1's 2 MHz common-mode ripple, which cancels most of HD3
 xm7 OUTP VQ OUTN VSS sg13_lv_nmos w=9u l=6u ng=1
 .ends kriq_ota
