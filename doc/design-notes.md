@@ -124,3 +124,17 @@ M7 is now 9u/6u. Its gate capacitance (0.25 pF a side against 0.03 pF) lets VQ, 
 | Cutoff at code 8, acq bench | 9.88 MHz | 8.68 MHz | 10.93 MHz |
 
 At code 15 (ss_cold) HD3 is -50.1 dBc in the bench's window and -47.5 dBc settled, and at code 0 (ff_hot) -51.2 and -50.8 dBc (copies of the hd3 deck). The offset bench gives 1.87 mV sigma over 30 samples at tt, and the noise bench 168 uV at tt (157 uV before). VQ settles to 2 mV in 5.4 us at tt and 9.0 us at ss_cold from EN (hd3 deck, before the tone), against 5.3 us and 8.9 us before. The loop bench's reading of R2 (the real part of VQ's admittance at 20 MHz) now includes the path through the M7 gate capacitance to the outputs and gives 16.4 kohm at tt instead of the drawn 33.4 kohm, so that figure no longer measures R2.
+
+## Offset of the correction amplifiers
+
+The error amplifiers' input offset counts against Q like a difference of common mode (about 0.35 dB/mV at tt), so it is budgeted at 0.3 mV sigma. benches/blocks/cmfb_offset.sp holds 30 copies of kriq_cmfb, each with its own mismatch draw, with N1 and OUT on a swept input and the master on a fixed one, and reads each amplifier's input where its output reaches its level at lock. At tt (schematic) it gives 0.37 mV sigma for N1's amplifier and 0.44 mV for OUT's (means 0.04 mV and 0.00 mV), so the budget is not met.
+
+Copies of that bench with the kit's mismatch switched off (mm_ok=0) on all but some devices show two equal shares: the input pairs alone give 0.28 mV (N1) and 0.30 mV (OUT), and the mirrors with the second stages alone 0.30 mV and 0.27 mV. Input pairs of 64u/4u give 0.29 mV and 0.36 mV, and twice the bias current as well 0.28 mV and 0.33 mV. Pairs of 64u/4u with mirrors of 4u/48u give 0.24 mV and 0.28 mV, but the mirror's gate capacitance then puts its pole below the N1 loop's unity gain, and the cmfb bench gives 39 deg of phase margin at tt and 50 deg at ss_cold (schematic). The amplifier is unchanged until the mirror's share can be cut without that pole, for example with a slower N1 loop, which the timing of start-up does not yet allow (next entry).
+
+## The correction loops wind up during start-up
+
+After the M7 change the cmfb bench gives a step overshoot of 9.2% at tt, 9.9% at ss_cold and 18.7% at ff_hot (schematic), against the 10% row. The OUT loop integrates the bump that N1's recovery puts on OUT, and then pulls OUT past its start.
+
+A slower OUT loop (a sixth of the tail, unity gain 34 kHz to 53 kHz) with a timed preset (VCN1 and VCOUT switched onto VFREQ, and each first stage clamped at balance, for about 3 us after power-up) did not work. OUT was still 14.8 mV below the master's common mode at 15 us at ss_cold and 1.8 mV at tt, so the step was taken from an unsettled point (2.0%, 21.1% and 13.1% at ss_cold, tt and ff_hot). Copies of the hd3 deck at ss_cold show why: the filter oscillates until VQ nears lock (to about 8 us at ss_cold), the common mode of N1 and OUT moves by more than 100 mV meanwhile, and both loops wind up to their rails whatever VC was preset to. VCOUT then stood at 1.08 V at 4 us and had only come down to 0.73 V at 14 us. The preset switches also pulled VFREQ up from 0.385 V to about 0.46 V while they were closed. A faster N1 loop (Miller capacitor cut to 33 um a side, tried together with the changes above) lost phase margin instead (48 deg at ff_hot), because the first stage's mirror pole sits near 370 kHz.
+
+The loops are therefore unchanged. A preset needs to hold until the Q loop is near lock, or the OUT loop's sense must leave out the share of N1's excursion that S4 passes to OUT, so that the OUT loop need not be slowed.
