@@ -13,44 +13,64 @@ xref IREF IREF VSS VSS sg13_lv_nmos w=84u l=2u ng=84
 xref_off IREF PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * fixed part of I_f
-* 21 fingers, half the centre current, the bottom of the trim span
-xdac_base VFREQ IREF VSS VSS sg13_lv_nmos w=21u l=2u ng=21
+* 26 fingers, a little over half the centre current, the bottom of the trim span
+xdac_base SUM IREF VSS VSS sg13_lv_nmos w=26u l=2u ng=26
 
 * binary steps
-* 2, 4 and 8 fingers, 4.8% of the centre current a code at the bottom of the range
+* 2, 4 and 9 fingers, 4.2% of the centre current a code at the bottom of the range
 * every trim switch is 1u/0.13u, a few kohm on, against the Mohm of the finger groups
 xdac_b0 d_b0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
-xsw_b0 VFREQ TRIM0 d_b0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsw_b0 SUM TRIM0 d_b0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xdac_b1 d_b1 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
-xsw_b1 VFREQ TRIM1 d_b1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_b2 d_b2 IREF VSS VSS sg13_lv_nmos w=8u l=2u ng=8
-xsw_b2 VFREQ TRIM2 d_b2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsw_b1 SUM TRIM1 d_b1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xdac_b2 d_b2 IREF VSS VSS sg13_lv_nmos w=9u l=2u ng=9
+xsw_b2 SUM TRIM2 d_b2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * MSB
-* 21 fingers, code 8 is the untrimmed centre at 42 fingers (5.0 uA)
-xdac_b3 d_b3 IREF VSS VSS sg13_lv_nmos w=21u l=2u ng=21
-xsw_b3 VFREQ TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 22 fingers, code 8 is the untrimmed centre at 48 fingers (5.0 uA at 27 C through the cascode)
+xdac_b3 d_b3 IREF VSS VSS sg13_lv_nmos w=22u l=2u ng=22
+xsw_b3 SUM TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * step boosts
 * fc goes as I_f to the power 0.46 here, so equal current steps would make the low
 * codes' steps too large and the high codes' too small. TRIM2 adds 1 and 2 fingers
 * to the steps of bits 0 and 1, and TRIM3 adds 2, 4 and 8 to bits 0 to 2, which keeps
-* every step between 3% and 5% of cutoff over a span of -27% to +28%.
+* every step between 3% and 5% of cutoff over a span of about -25% to +26%.
 xdac_c0 d_c0 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xsc0_a s_c0 TRIM2 d_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xsc0_b VFREQ TRIM0 s_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsc0_b SUM TRIM0 s_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xdac_c1 d_c1 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 xsc1_a s_c1 TRIM2 d_c1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xsc1_b VFREQ TRIM1 s_c1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsc1_b SUM TRIM1 s_c1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xdac_e0 d_e0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 xse0_a s_e0 TRIM3 d_e0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xse0_b VFREQ TRIM0 s_e0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xse0_b SUM TRIM0 s_e0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xdac_e1 d_e1 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
 xse1_a s_e1 TRIM3 d_e1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xse1_b VFREQ TRIM1 s_e1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xse1_b SUM TRIM1 s_e1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xdac_e2 d_e2 IREF VSS VSS sg13_lv_nmos w=8u l=2u ng=8
 xse2_a s_e2 TRIM3 d_e2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xse2_b VFREQ TRIM2 s_e2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xse2_b SUM TRIM2 s_e2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* DAC cascode
+* The L 2u fingers lose about 7% of current per 0.1 V of drain voltage, and VFREQ follows VDD,
+* so the cascode holds their drains on SUM, 0.13 V to 0.25 V over the corners.
+* W/L 16 keeps it in weak inversion up to code 15, 0.18 V of drain-source voltage at ss_cold
+xcas VFREQ VCAS SUM VSS sg13_lv_nmos w=16u l=1u ng=4
+
+* cascode bias
+* 4 fingers, 0.48 uA, off with IREF while PD is high
+xcb_ref PCAS IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
+* PMOS mirror, 1:1
+xcb_pd PCAS PCAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+* matched to xcb_pd
+xcb_pm VCAS PCAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+* near the cascode's current density, so VCAS is one cascode Vgs above VCAS_S
+xcb_top VCAS VCAS VCAS_S VSS sg13_lv_nmos w=1u l=1u ng=1
+* W/L 1/20 in triode sets VCAS_S, and so SUM, a little above the fingers' saturation voltage at every corner
+xcb_bot VCAS_S VCAS VSS VSS sg13_lv_nmos w=0.3u l=6u ng=1
+* holds the cascode off while PD is high
+xcb_off VCAS PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * VFREQ diode
 * a quarter of each transconductor's M3 (8u/2u in four fingers)
