@@ -27,7 +27,7 @@ xdac_b2 d_b2 IREF VSS VSS sg13_lv_nmos w=9u l=2u ng=9
 xsw_b2 SUM TRIM2 d_b2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * MSB
-* 22 fingers, code 8 is the untrimmed centre at 48 fingers (5.0 uA at 27 C through the cascode)
+* 22 fingers, code 8 is the untrimmed centre at 48 fingers (5.7 uA at 27 C)
 xdac_b3 d_b3 IREF VSS VSS sg13_lv_nmos w=22u l=2u ng=22
 xsw_b3 SUM TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -86,4 +86,27 @@ xibga IBGA IREF VSS VSS sg13_lv_nmos w=17u l=2u ng=17
 xibgb IBGB IREF VSS VSS sg13_lv_nmos w=17u l=2u ng=17
 * 4 fingers, i = 0.48 uA, so v0 = i/Gm tracks the Gm tails
 xiq IQ IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
+
+* wire loads
+* SUM runs along the 80-finger array and its switches
+cw_sum SUM VSS 8f
+cw_vcas VCAS VSS 3f
+cw_pcas PCAS VSS 2f
+cw_vcas_s VCAS_S VSS 1f
+cw_pd PD VSS 3f
+* finger group to switch, and between the two switches of a step boost
+cw_d_b0 d_b0 VSS 1f
+cw_d_b1 d_b1 VSS 1f
+cw_d_b2 d_b2 VSS 1f
+cw_d_b3 d_b3 VSS 1f
+cw_d_c0 d_c0 VSS 1f
+cw_d_c1 d_c1 VSS 1f
+cw_d_e0 d_e0 VSS 1f
+cw_d_e1 d_e1 VSS 1f
+cw_d_e2 d_e2 VSS 1f
+cw_s_c0 s_c0 VSS 0.5f
+cw_s_c1 s_c1 VSS 0.5f
+cw_s_e0 s_e0 VSS 0.5f
+cw_s_e1 s_e1 VSS 0.5f
+cw_s_e2 s_e2 VSS 0.5f
 .ends kriq_bias

@@ -34,4 +34,12 @@ xm8 CMP OUT2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm9 CMPB CMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * twice the NMOS width for equal edges
 xm11 CMPB CMP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* wire loads
+* TAIL joins the tail and both pair sources and bulks
+cw_tail TAIL VSS 4f
+* DA crosses to the second mirror gate
+cw_da DA VSS 3f
+cw_out1 OUT1 VSS 3f
+cw_out2 OUT2 VSS 3f
 .ends kriq_cmp

@@ -60,4 +60,21 @@ xm11 G2 G2 VDD VDD sg13_lv_pmos w=24u l=8u ng=4
 xm12 OUT G2 VDD VDD sg13_lv_pmos w=24u l=8u ng=4
 * holds the wide output PMOS off while EN is low, its leakage reached 3.5 nA at ff_hot with G2 floating
 xm19 G2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+
+* wire loads
+* PB and VBN run along three and four gates, G2 along the two 24u PMOS
+cw_pb PB VSS 5f
+cw_vbn VBN VSS 5f
+cw_g2 G2 VSS 5f
+* S1 and S2 reach the ends of the bent degeneration resistor
+cw_s1 S1 VSS 4f
+cw_s2 S2 VSS 4f
+* D1 and D2 cross from the pair to two mirror gates
+cw_d1 D1 VSS 4f
+cw_d2 D2 VSS 4f
+* mirror drain to cascode source
+cw_n1 N1 VSS 1f
+cw_n2 N2 VSS 1f
+cw_n3 N3 VSS 1f
+cw_n4 N4 VSS 1f
 .ends kriq_gmq

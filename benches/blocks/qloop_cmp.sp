@@ -15,7 +15,7 @@ vdd vdd 0 {vsup}
 ibc ibc 0 2u
 vcm cm 0 0.33
 vd d 0 0
-vstep s 0 pulse(-20m 20m 100n 1n 1n 1u 2u)
+vstep s 0 pulse(-25m 25m 100n 1n 1n 1u 2u)
 bdiff dd 0 v = v(d) + v(s)
 einp inp cm dd 0 0.5
 einn inn cm dd 0 -0.5
@@ -56,7 +56,7 @@ op
 let idd_high_ua = -i(vdd)*1e6
 print idd_high_ua
 
-echo "qloop_cmp: delay for a 20 mV overdrive, -20 mV to +20 mV and back"
+echo "qloop_cmp: delay for a 25 mV overdrive, -25 mV to +25 mV and back"
 alter vd dc = 0
 tran 0.5n 2.5u
 meas tran t_rise trig v(dd) val=0 rise=1 targ v(cmp) val=$&vhalf rise=1
