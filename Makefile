@@ -6,7 +6,7 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all sim test test-python signoff dac-curve headroom blocks clean
+.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks clean
 
 # Icarus build of the logic for d_cosim, which needs a timescale
 logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
@@ -18,22 +18,26 @@ $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp: rtl/kriq_ctrl.sv
 
 all: logic
 
+# Python packages that the benches, plots and tests import
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Whole macro at tt with its logic, figures and a plot of start-up and output
-sim: logic
+sim: logic python-packages
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 	$(PYTHON) benches/plot_system.py build/signoff/kriq.sim.system/spec/system/tt/system.txt build/plots/system_tt.png
 
 # Own tests: measurement code, netlist generator, trim search, logic counts
 test: logic test-python ctrl-counts
 
-test-python:
+test-python: python-packages
 	$(PYTHON) -m pytest -v tests
 
 # Full sign-off, every bench at every corner
 signoff: logic
 	$(SIGNOFF) run $(CONFIG)
 
-# Cutoff at all 16 codes at tt (the DAC's curve)
+# Cutoff at all 16 codes at tt (the DAC's curve), four codes at a time
 dac-curve:
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # KRIQ trim search, drift and Q-loop benches
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -13,6 +14,8 @@ TARGET_DB = -3.0
 CODES = range(16)
 SETTLE = "tran 2n 16u"
 LOCK_WINDOW = "from=14u to=16u"
+TARGET_HZ = 10e6
+CURVE_JOBS = 4
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -189,19 +192,39 @@ def command_drift(args):
     print(f"drift_pct = {abs(drift):.3f}")
 
 
+def dac_figures(cutoffs, target=TARGET_HZ):
+    """Steps, monotonicity and span margin of the cutoff over codes 0 to 15."""
+    if len(cutoffs) != len(CODES):
+        raise BenchError(f"{len(cutoffs)} cutoffs for {len(CODES)} codes")
+    if any(not math.isfinite(fc) or fc <= 0 for fc in cutoffs):
+        raise BenchError("a cutoff is not a positive number")
+    steps = [(high - low) / low * 100 for low, high in zip(cutoffs, cutoffs[1:])]
+    above = (cutoffs[-1] / target - 1) * 100
+    below = (1 - cutoffs[0] / target) * 100
+    return {
+        "dac_step_min_pct": min(steps),
+        "dac_step_max_pct": max(steps),
+        "dac_monotonic": int(all(step > 0 for step in steps)),
+        "dac_span_low_pct": below,
+        "dac_span_high_pct": above,
+        "dac_span_margin_pct": min(above, below),
+    }
+
+
 def command_curve(args):
     netlist = need_env("SIGNOFF_NETLIST")
     header_text = header_at(need_env("SIGNOFF_HEADER"))
-    previous = None
-    steps = []
-    for code in CODES:
-        fc = evaluate(header_text, netlist, code, "curve")["fc_hz"]
+    jobs = int(os.environ.get("KRIQ_CURVE_JOBS", CURVE_JOBS))
+
+    # run the codes a few at a time, one ngspice thread each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(evaluate, header_text, netlist, code, "curve") for code in CODES]
+        cutoffs = [run.result()["fc_hz"] for run in runs]
+
+    for code, fc in zip(CODES, cutoffs):
         print(f"fc_code{code}_mhz = {fc / 1e6:.4f}")
-        if previous is not None:
-            steps.append((fc - previous) / previous * 100)
-        previous = fc
-    print(f"dac_step_min_pct = {min(steps):.3f}")
-    print(f"dac_step_max_pct = {max(steps):.3f}")
+    for name, value in dac_figures(cutoffs).items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 # Q loop at lock: v0, Gm, the master's dg/dVQ, C1q, C2q and R2
@@ -261,6 +284,18 @@ echo "gm_loop_s = $&gm_loop"
 op
 let g_chord_lock = -i(vforce)/$v0s
 echo "g_master_chord_us = $&g_chord_lock"
+
+* small-signal conductance at the lock point, 1 mV either side of v0
+let vforce_up = $v0s + 1m
+alter vforce dc = $&vforce_up
+op
+let i_up = i(vforce)
+set iup = $&i_up
+let vforce_down = $v0s - 1m
+alter vforce dc = $&vforce_down
+op
+let gd = -($iup - i(vforce))/2m
+echo "gd_s = $&gd"
 let vq_up = $vql + 5m
 alter vhold dc = $&vq_up
 op
@@ -295,16 +330,37 @@ echo "r2_drawn_ohm = $&r2"
 """
 
 
+def loop_figures(k7, gm, v0, c1q, c2q, r2_drawn, gd):
+    """Loop of s^2 + (gd/C1q + a.R2).s + a/C2q with a = |k7|.Gm.v0/C1q."""
+    for name, value in (("gm", gm), ("v0", v0), ("c1q", c1q), ("c2q", c2q), ("r2_drawn", r2_drawn)):
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{name} is not a positive number")
+    if not math.isfinite(k7) or k7 == 0 or not math.isfinite(gd):
+        raise BenchError("k7 or gd is not usable")
+    a = abs(k7) * gm * v0 / c1q
+    omega = math.sqrt(a / c2q)
+    damping_gd = gd / c1q
+    figures = {
+        "loop_f0_mhz": omega / (2 * math.pi) / 1e6,
+        "loop_q_drawn": 1 / ((damping_gd + a * r2_drawn) / omega),
+        "loop_q_gd_only": omega / damping_gd if damping_gd > 0 else math.inf,
+    }
+
+    # R2 for a loop Q of 1/2 exists only while gd leaves the loop underdamped
+    r2 = (2 * omega - damping_gd) / a
+    figures["gd_overdamps"] = int(r2 <= 0)
+    figures["r2_kohm"] = max(r2, 0.0) / 1e3
+    return figures
+
+
 def command_loop(args):
     netlist = need_env("SIGNOFF_NETLIST")
     header_text = header_at(need_env("SIGNOFF_HEADER"))
     names = ["vq_lock", "v0", "cm_loop_gain", "c1q_f", "gm_loop_s", "g_master_chord_us",
-             "k7_s_per_v", "g_slave_small_us", "c2q_f", "r2_drawn_ohm"]
+             "gd_s", "k7_s_per_v", "g_slave_small_us", "c2q_f", "r2_drawn_ohm"]
     figures = run_deck(loop_deck(header_text, netlist), "loop", names)
-    a = abs(figures["k7_s_per_v"]) * figures["gm_loop_s"] * figures["v0"] / figures["c1q_f"]
-    r2 = 2 / math.sqrt(a * figures["c2q_f"])
-    f0 = math.sqrt(a / figures["c2q_f"]) / (2 * math.pi)
-    loop_q = 1 / (figures["r2_drawn_ohm"] * math.sqrt(a * figures["c2q_f"]))
+    loop = loop_figures(figures["k7_s_per_v"], figures["gm_loop_s"], figures["v0"], figures["c1q_f"],
+                        figures["c2q_f"], figures["r2_drawn_ohm"], figures["gd_s"])
     print(f"vq_lock_v = {figures['vq_lock']:.4f}")
     print(f"v0_mv = {figures['v0'] * 1e3:.3f}")
     print(f"gm_us = {figures['gm_loop_s'] * 1e6:.3f}")
@@ -312,12 +368,16 @@ def command_loop(args):
     print(f"c1q_pf = {figures['c1q_f'] * 1e12:.4f}")
     print(f"c2q_pf = {figures['c2q_f'] * 1e12:.4f}")
     print(f"g_master_chord_us = {figures['g_master_chord_us'] * 1e6:.3f}")
+    print(f"gd_us = {figures['gd_s'] * 1e6:.3f}")
     print(f"g_slave_small_us = {figures['g_slave_small_us'] * 1e6:.3f}")
     print(f"cm_loop_gain = {figures['cm_loop_gain']:.4f}")
-    print(f"loop_f0_mhz = {f0 / 1e6:.4f}")
+    print(f"loop_f0_mhz = {loop['loop_f0_mhz']:.4f}")
     print(f"r2_drawn_kohm = {figures['r2_drawn_ohm'] / 1e3:.3f}")
-    print(f"loop_q_drawn = {loop_q:.4f}")
-    print(f"r2_kohm = {r2 / 1e3:.3f}")
+    print(f"loop_q_drawn = {loop['loop_q_drawn']:.4f}")
+    if math.isfinite(loop["loop_q_gd_only"]):
+        print(f"loop_q_gd_only = {loop['loop_q_gd_only']:.4f}")
+    print(f"gd_overdamps = {loop['gd_overdamps']}")
+    print(f"r2_kohm = {loop['r2_kohm']:.3f}")
 
 
 def main(argv=None):

@@ -1,4 +1,5 @@
 # Trim search and command-bench parsing
+import math
 import pathlib
 import sys
 
@@ -91,3 +92,112 @@ def test_header_without_temperature_fails(tmp_path):
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert kriq_trim.main(["trim"]) == 1
+
+
+# DAC figures
+
+def rising(first, ratio):
+    return [first * ratio ** code for code in range(16)]
+
+
+def test_dac_figures_known_answer():
+    cutoffs = rising(7.5e6, 1.04)
+    figures = kriq_trim.dac_figures(cutoffs)
+    assert figures["dac_step_min_pct"] == pytest.approx(4.0)
+    assert figures["dac_step_max_pct"] == pytest.approx(4.0)
+    assert figures["dac_monotonic"] == 1
+    assert figures["dac_span_low_pct"] == pytest.approx(25.0)
+    assert figures["dac_span_high_pct"] == pytest.approx((7.5 * 1.04 ** 15 / 10 - 1) * 100)
+    assert figures["dac_span_margin_pct"] == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("small_first", [True, False])
+def test_dac_steps_worst_in_both_orders(small_first):
+    cutoffs = rising(7.5e6, 1.03)
+    low, high = (1, 13) if small_first else (13, 1)
+    cutoffs = [fc * (1.02 if code > low else 1) for code, fc in enumerate(cutoffs)]
+    cutoffs = [fc * (1.025 if code > high else 1) for code, fc in enumerate(cutoffs)]
+    figures = kriq_trim.dac_figures(cutoffs)
+    assert figures["dac_step_max_pct"] == pytest.approx((1.03 * 1.025 - 1) * 100)
+    assert figures["dac_step_min_pct"] == pytest.approx(3.0)
+    print(f"small step first {small_first}: {figures}")
+
+
+@pytest.mark.parametrize("bottom, top, margin", [
+    (8.0e6, 13.0e6, 20.0),
+    (7.0e6, 11.0e6, 10.0),
+])
+def test_dac_span_margin_takes_the_nearer_end(bottom, top, margin):
+    cutoffs = [bottom + (top - bottom) * code / 15 for code in range(16)]
+    figures = kriq_trim.dac_figures(cutoffs)
+    assert figures["dac_span_margin_pct"] == pytest.approx(margin)
+
+
+def test_dac_target_outside_the_curve_gives_negative_margin():
+    figures = kriq_trim.dac_figures(rising(10.5e6, 1.03))
+    assert figures["dac_span_margin_pct"] == pytest.approx(-5.0)
+
+
+def test_dac_reversal_is_not_monotonic():
+    cutoffs = rising(7.5e6, 1.04)
+    cutoffs[9] = cutoffs[7]
+    figures = kriq_trim.dac_figures(cutoffs)
+    assert figures["dac_monotonic"] == 0
+    assert figures["dac_step_min_pct"] < 0
+
+
+@pytest.mark.parametrize("cutoffs", [
+    [10e6] * 15,
+    [10e6] * 17,
+    [10e6] * 15 + [float("nan")],
+    [0.0] + [10e6] * 15,
+    [],
+])
+def test_dac_figures_fail_on_bad_input(cutoffs):
+    with pytest.raises(kriq_trim.BenchError):
+        kriq_trim.dac_figures(cutoffs)
+
+
+# Q-loop figures
+
+def test_loop_figures_known_answer():
+    # a = 0.6 mS/V x 10 uS x 50 mV / 1 pF = 300, a/C2q = 3e13, gd/C1q = 9.4e6, a.R2 = 1.002e7
+    figures = kriq_trim.loop_figures(0.6e-3, 10e-6, 50e-3, 1e-12, 10e-12, 33.4e3, 9.4e-6)
+    omega = math.sqrt(3e13)
+    assert figures["loop_f0_mhz"] == pytest.approx(omega / (2 * math.pi) / 1e6)
+    assert figures["loop_q_drawn"] == pytest.approx(omega / 1.942e7)
+    assert figures["loop_q_gd_only"] == pytest.approx(omega / 9.4e6)
+    assert figures["r2_kohm"] == pytest.approx((2 * omega - 9.4e6) / 300 / 1e3)
+    assert figures["gd_overdamps"] == 0
+
+
+def test_loop_figures_k7_sign_does_not_matter():
+    plus = kriq_trim.loop_figures(0.6e-3, 10e-6, 50e-3, 1e-12, 10e-12, 33.4e3, 9.4e-6)
+    minus = kriq_trim.loop_figures(-0.6e-3, 10e-6, 50e-3, 1e-12, 10e-12, 33.4e3, 9.4e-6)
+    assert plus == minus
+
+
+def test_loop_without_gd_is_the_plain_equation():
+    # gd = 0 leaves Q = 1/(R2.sqrt(a.C2q)) and R2 = 2/sqrt(a.C2q)
+    figures = kriq_trim.loop_figures(0.6e-3, 10e-6, 50e-3, 1e-12, 10e-12, 33.4e3, 0.0)
+    assert figures["loop_q_drawn"] == pytest.approx(1 / (33.4e3 * math.sqrt(300 * 10e-12)))
+    assert figures["r2_kohm"] == pytest.approx(2 / math.sqrt(300 * 10e-12) / 1e3)
+    assert figures["gd_overdamps"] == 0
+
+
+def test_loop_overdamped_by_gd_needs_no_r2():
+    figures = kriq_trim.loop_figures(0.6e-3, 10e-6, 50e-3, 1e-12, 10e-12, 33.4e3, 14.3e-6)
+    assert figures["r2_kohm"] == 0
+    assert figures["gd_overdamps"] == 1
+    assert figures["loop_q_gd_only"] == pytest.approx(math.sqrt(3e13) / 14.3e6)
+    assert figures["loop_q_gd_only"] < 0.5
+
+
+@pytest.mark.parametrize("index, value", [
+    (0, 0.0), (1, 0.0), (2, -1e-3), (3, 0.0), (4, float("nan")), (5, 0.0), (6, float("inf")),
+])
+def test_loop_figures_fail_on_bad_input(index, value):
+    values = [0.6e-3, 10e-6, 50e-3, 1e-12, 10e-12, 33.4e3, 9.4e-6]
+    values[index] = value
+    with pytest.raises(kriq_trim.BenchError):
+        kriq_trim.loop_figures(*values)
