@@ -144,8 +144,7 @@ def test_writer_matches_ngspice_layout(tmp_path):
 
 
 def test_reads_ngspice_run(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not installed")
+    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = tmp_path / "rc.sp"
     deck.write_text("""wrdata reader check
 vp a0 0 PULSE(0 1 1u 10n 10n 2u 5u)

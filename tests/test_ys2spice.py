@@ -13,7 +13,12 @@ CASE = ROOT / "tests" / "cases" / "ys2spice_small.v"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 LIBRARY = Path(PDK_ROOT) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-pytestmark = pytest.mark.skipif(not LIBRARY.is_file(), reason="SG13G2 cell SPICE not found under PDK_ROOT")
+
+# a missing kit fails every test here rather than skipping it
+@pytest.fixture(autouse=True)
+def cell_library():
+    assert PDK_ROOT, "PDK_ROOT is not set"
+    assert LIBRARY.is_file(), f"SG13G2 cell SPICE not found: {LIBRARY}"
 
 
 def run(verilog, output, *extra):
