@@ -35,7 +35,7 @@ xsw_b3 SUM TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * fc goes as I_f to the power 0.46 here, so equal current steps would make the low
 * codes' steps too large and the high codes' too small. TRIM2 adds 1 and 2 fingers
 * to the steps of bits 0 and 1, and TRIM3 adds 2, 4 and 8 to bits 0 to 2, which keeps
-* every step between 3% and 5% of cutoff over a span of about -25% to +26%.
+* every step between 2.9% and 4.8% of cutoff over a span of about -26% to +29%.
 xdac_c0 d_c0 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xsc0_a s_c0 TRIM2 d_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsc0_b SUM TRIM0 s_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -54,8 +54,8 @@ xse2_b SUM TRIM2 s_e2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * DAC cascode
 * The L 2u fingers lose about 7% of current per 0.1 V of drain voltage, and VFREQ follows VDD,
-* so the cascode holds their drains on SUM, 0.13 V to 0.25 V over the corners.
-* W/L 16 keeps it in weak inversion up to code 15, 0.18 V of drain-source voltage at ss_cold
+* so the cascode holds their drains on SUM, 0.15 V to 0.32 V over the corners and codes.
+* W/L 16 keeps it in weak inversion up to code 15, 0.17 V of drain-source voltage at ss_cold
 xcas VFREQ VCAS SUM VSS sg13_lv_nmos w=16u l=1u ng=4
 
 * cascode bias

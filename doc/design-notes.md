@@ -43,7 +43,7 @@ With the synthesised logic as 89 kit cells (994 transistors), the system bench a
 
 ## Trim DAC span
 
-The first DAC followed the plan's example, a fixed part of 26 unit fingers, two fingers a code up to code 8 and three above it. Its curve at tt (dac bench) ran only from 8.01 MHz to 11.98 MHz, -19.7% and +20.2% of the untrimmed cutoff, with steps of 2.2% to 3.5%. The cause is that the cutoff follows the DAC current only to the power 0.46 here, less than the 0.64 of gm1 alone, and a DAC that is linear in each half cannot reach ±26% without a bottom step above 5%. The fixed part is now 21 fingers, and TRIM2 and TRIM3 each enlarge the lower bits' steps, which gives four segments of four codes. The curve at tt now runs from 7.25 MHz to 12.79 MHz (-27.2% and +28.4%) with every step between 3.2% and 4.6%, and the centre current at code 8 is unchanged.
+The first DAC followed the plan's example, a fixed part of 26 unit fingers, two fingers a code up to code 8 and three above it. Its curve at tt (dac bench) ran only from 8.01 MHz to 11.98 MHz, -19.7% and +20.2% of the untrimmed cutoff, with steps of 2.2% to 3.5%. The cause is that the cutoff follows the DAC current only to the power 0.46 here, less than the 0.64 of gm1 alone, and a DAC that is linear in each half cannot reach ±26% without a bottom step above 5%. The fixed part is now 21 fingers, and TRIM2 and TRIM3 each enlarge the lower bits' steps, which gives four segments of four codes. The curve at tt now runs from 7.25 MHz to 12.79 MHz (-27.2% and +28.4%) with every step between 3.2% and 4.6%, and the centre current at code 8 is unchanged. With the cascode (see below) the counts grew to 26 fixed and 48 at the centre, and the dac bench now checks the curve as rows at every process corner, 27 C and 1.2 V.
 
 ## Ripple measured over the tone start
 
@@ -51,7 +51,35 @@ The system bench first printed a VQ ripple of 1.35 mV at tt. The measurement win
 
 ## Supply sensitivity of the cutoff
 
-The drift bench at tt (CI run of revision 291881f) gives 11.92% at -40 C and 1.32 V, inside the 12% row with little margin. Most of it comes from the supply: at -40 C the cutoff moves by 5.1% from 1.08 V to 1.32 V, because M3's source-drain voltage follows VDD while the VFREQ diode's does not, and M3's output resistance at L = 2 um is low. A longer M3 or a diode that copies M3's drain voltage would reduce it.
+The drift bench at tt (CI run of revision 291881f, schematic) gave 11.92% at -40 C and 1.32 V, inside the 12% row with little margin, and 5.1% of it came from the supply. The cause was first put down to M3's output resistance, but M3's current ratio to the VFREQ diode moves only 0.5% from 1.08 V to 1.32 V. The real cause is the trim DAC. Its NMOS fingers had their drains on VFREQ, which moves from 0.42 V to 0.64 V over that range at code 8, and an L 2u finger gains about 7% of current for every 0.1 V of drain voltage, so I_f rose 15%.
+
+An NMOS cascode (16u/1u) now sits between the DAC's summing node SUM and the VFREQ diode. Its gate comes from a 0.48 uA branch mirrored from IREF into a two-device stack, which holds SUM at 0.15 V to 0.29 V over the corners at code 8, and which is off while PD_N is low. M3's current at code 8 and -40 C now moves 2.5% from 1.08 V to 1.32 V instead of 15.7% (kriq_bias alone with a copy of M3, schematic). The drift bench at tt now gives the figures below (schematic, trimmed code 9).
+
+| Point | fc (MHz) | Drift |
+|---|---|---|
+| 27 C, 1.2 V (reference) | 10.121 | |
+| -40 C, 1.08 V | 10.563 | +4.36% |
+| -40 C, 1.32 V | 10.435 | +3.09% |
+| 85 C, 1.08 V | 9.568 | -5.47% |
+| 85 C, 1.32 V | 9.622 | -4.93% |
+
+The supply term is now -1.2% at -40 C and +0.6% at 85 C. The temperature term also shrank, because SUM follows temperature (0.18 V at -40 C, 0.29 V at 85 C at code 8), so the DAC current grows faster than IREF and offsets part of the fall of mobility.
+
+The cascode has no headroom at the fast and hot crossing with the low supply. At ff, 85 C and 1.08 V with code 15, VFREQ is 0.24 V against 0.20 V on SUM, so the cascode is in triode there and the DAC current again moves 5% from 1.08 V to 1.32 V (kriq_bias alone, schematic). That crossing is not a sign-off corner, and a trimmed ff part runs near code 7.
+
+## DAC current lost to the cascode
+
+The first cascoded DAC kept the old finger counts, and the DAC current at code 8 fell by 13% at tt, 27 C and 1.2 V (kriq_bias alone, schematic). The cause is the same drain-voltage dependence: the fingers used to run at VFREQ, about 0.48 V there, and now run at SUM, about 0.23 V. Every operating point of the filter follows I_f, so the fingers were raised from 42 to 48 at the centre (fixed part 26, MSB 22, bit 2 nine fingers) to bring the centre back near its old value. I_f at code 8 is now 5.7 uA, 4% below the old 6.0 uA. The untrimmed cutoff is 9.73 MHz at tt, 9.02 MHz at ss_cold and 10.64 MHz at ff_hot (trim bench, schematic).
+
+## Loop Q without the master's conductance at lock
+
+The loop bench first derived R2 from s^2 + a·R2·s + a/C2q and gave a loop Q of 0.55 with the drawn 33.4 kohm at tt. That equation leaves out the master's own small-signal conductance gd at its lock point. The loop nulls the master's chord conductance over ±v0, so at v0 itself the master sits at a positive gd, which adds gd/C1q to the damping term. The loop bench now measures gd with VQ held at lock (1 mV either side of v0) and uses s^2 + (gd/C1q + a·R2)·s + a/C2q. At ss_cold gd alone already overdamps the loop, so no series resistor is needed there for a loop Q of 1/2 and r2_kohm is printed as 0, with gd_overdamps = 1 (loop bench, schematic).
+
+| Corner | gd (uS) | Loop Q, drawn R2 | Loop Q, gd alone | R2 for a loop Q of 1/2 |
+|---|---|---|---|---|
+| tt | 9.45 | 0.29 | 0.62 | 7.2 kohm |
+| ss_cold | 14.37 | 0.22 | 0.41 | none needed |
+| ff_hot | 6.26 | 0.38 | 0.90 | 17.6 kohm |
 
 ## Filter oscillation during start-up
 
