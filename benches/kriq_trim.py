@@ -227,6 +227,21 @@ def command_curve(args):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+# Small-signal conductance through vforce at $v0s, 1 mV either side
+GD_LINES = """* small-signal conductance at the lock point
+let vforce_up = $v0s + 1m
+alter vforce dc = $&vforce_up
+op
+let i_up = i(vforce)
+set iup = $&i_up
+let vforce_down = $v0s - 1m
+alter vforce dc = $&vforce_down
+op
+let gd = -($iup - i(vforce))/2m
+echo "gd_s = $&gd"
+"""
+
+
 # Q loop at lock: v0, Gm, the master's dg/dVQ, C1q, C2q and R2
 def loop_deck(header_text, netlist):
     return f"""* KRIQ Q loop at lock
@@ -285,18 +300,7 @@ op
 let g_chord_lock = -i(vforce)/$v0s
 echo "g_master_chord_us = $&g_chord_lock"
 
-* small-signal conductance at the lock point, 1 mV either side of v0
-let vforce_up = $v0s + 1m
-alter vforce dc = $&vforce_up
-op
-let i_up = i(vforce)
-set iup = $&i_up
-let vforce_down = $v0s - 1m
-alter vforce dc = $&vforce_down
-op
-let gd = -($iup - i(vforce))/2m
-echo "gd_s = $&gd"
-let vq_up = $vql + 5m
+{GD_LINES}let vq_up = $vql + 5m
 alter vhold dc = $&vq_up
 op
 let g_up = -i(vforce)/$v0s
@@ -342,7 +346,7 @@ def loop_figures(k7, gm, v0, c1q, c2q, r2_drawn, gd):
     damping_gd = gd / c1q
     figures = {
         "loop_f0_mhz": omega / (2 * math.pi) / 1e6,
-        "loop_q_drawn": 1 / ((damping_gd + a * r2_drawn) / omega),
+        "loop_q_drawn": omega / (damping_gd + a * r2_drawn),
         "loop_q_gd_only": omega / damping_gd if damping_gd > 0 else math.inf,
     }
 

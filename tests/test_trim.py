@@ -1,6 +1,8 @@
 # Trim search and command-bench parsing
 import math
 import pathlib
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -201,3 +203,30 @@ def test_loop_figures_fail_on_bad_input(index, value):
     values[index] = value
     with pytest.raises(kriq_trim.BenchError):
         kriq_trim.loop_figures(*values)
+
+
+# gd lines of the loop deck on a known conductance
+
+@pytest.mark.parametrize("v0", [-0.05, 0.05])
+def test_gd_lines_measure_known_conductance(tmp_path, v0):
+    # 100 kohm and a cubic source: g = 10 uS + 3 x 1e-3 x v0^2 = 17.5 uS at either polarity.
+    # The cube is written as a product because ngspice's ^ drops the sign of a negative base.
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    deck = tmp_path / "gd.sp"
+    deck.write_text(f"""gd lines check
+rload a b 100k
+bcubic a b i = 1e-3*(v(a)-v(b))*(v(a)-v(b))*(v(a)-v(b))
+rforce a af 1
+vforce af b dc 0
+rb b 0 1
+.control
+set num_threads=1
+set v0s = {v0}
+{kriq_trim.GD_LINES}
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    figures = kriq_trim.parse_figures(result.stdout, ["gd_s"])
+    print(f"v0 {v0}: gd {figures['gd_s'] * 1e6:.4f} uS")
+    assert figures["gd_s"] == pytest.approx(17.5e-6, rel=1e-3)
