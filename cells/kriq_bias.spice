@@ -13,11 +13,11 @@ xref IREF IREF VSS VSS sg13_lv_nmos w=84u l=2u ng=84
 xref_off IREF PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * fixed part of I_f
-* 26 fingers, a little over half the centre current, the bottom of the trim span
-xdac_base SUM IREF VSS VSS sg13_lv_nmos w=26u l=2u ng=26
+* 28 fingers, 56% of the centre current, the bottom of the trim span
+xdac_base SUM IREF VSS VSS sg13_lv_nmos w=28u l=2u ng=28
 
 * binary steps
-* 2, 4 and 9 fingers, 4.2% of the centre current a code at the bottom of the range
+* 2, 4 and 9 fingers, 4.0% of the centre current a code at the bottom of the range
 * every trim switch is 1u/0.13u, a few kohm on, against the Mohm of the finger groups
 xdac_b0 d_b0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 xsw_b0 SUM TRIM0 d_b0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -27,7 +27,7 @@ xdac_b2 d_b2 IREF VSS VSS sg13_lv_nmos w=9u l=2u ng=9
 xsw_b2 SUM TRIM2 d_b2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * MSB
-* 22 fingers, code 8 is the untrimmed centre at 48 fingers (5.7 uA at 27 C)
+* 22 fingers, code 8 is the untrimmed centre at 50 fingers (6.0 uA at 27 C)
 xdac_b3 d_b3 IREF VSS VSS sg13_lv_nmos w=22u l=2u ng=22
 xsw_b3 SUM TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -35,7 +35,7 @@ xsw_b3 SUM TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * fc goes as I_f to the power 0.46 here, so equal current steps would make the low
 * codes' steps too large and the high codes' too small. TRIM2 adds 1 and 2 fingers
 * to the steps of bits 0 and 1, and TRIM3 adds 2, 4 and 8 to bits 0 to 2, which keeps
-* every step between 2.9% and 4.8% of cutoff over a span of about -26% to +29%.
+* every step between 2.7% and 4.5% of cutoff over a span of about -25% to +28%.
 xdac_c0 d_c0 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xsc0_a s_c0 TRIM2 d_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsc0_b SUM TRIM0 s_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -88,7 +88,7 @@ xibgb IBGB IREF VSS VSS sg13_lv_nmos w=17u l=2u ng=17
 xiq IQ IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
 
 * wire loads
-* SUM runs along the 80-finger array and its switches
+* SUM runs along the 82-finger array and its switches
 cw_sum SUM VSS 8f
 cw_vcas VCAS VSS 3f
 cw_pcas PCAS VSS 2f

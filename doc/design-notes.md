@@ -43,7 +43,7 @@ With the synthesised logic as 89 kit cells (994 transistors), the system bench a
 
 ## Trim DAC span
 
-The first DAC followed the plan's example, a fixed part of 26 unit fingers, two fingers a code up to code 8 and three above it. Its curve at tt (dac bench) ran only from 8.01 MHz to 11.98 MHz, -19.7% and +20.2% of the untrimmed cutoff, with steps of 2.2% to 3.5%. The cause is that the cutoff follows the DAC current only to the power 0.46 here, less than the 0.64 of gm1 alone, and a DAC that is linear in each half cannot reach ±26% without a bottom step above 5%. The fixed part is now 21 fingers, and TRIM2 and TRIM3 each enlarge the lower bits' steps, which gives four segments of four codes. The curve at tt now runs from 7.25 MHz to 12.79 MHz (-27.2% and +28.4%) with every step between 3.2% and 4.6%, and the centre current at code 8 is unchanged. With the cascode (see below) the counts grew to 26 fixed and 48 at the centre, and the dac bench now checks the curve as rows at every process corner, 27 C and 1.2 V.
+The first DAC followed the plan's example, a fixed part of 26 unit fingers, two fingers a code up to code 8 and three above it. Its curve at tt (dac bench) ran only from 8.01 MHz to 11.98 MHz, -19.7% and +20.2% of the untrimmed cutoff, with steps of 2.2% to 3.5%. The cause is that the cutoff follows the DAC current only to the power 0.46 here, less than the 0.64 of gm1 alone, and a DAC that is linear in each half cannot reach ±26% without a bottom step above 5%. The fixed part is now 21 fingers, and TRIM2 and TRIM3 each enlarge the lower bits' steps, which gives four segments of four codes. The curve at tt now runs from 7.25 MHz to 12.79 MHz (-27.2% and +28.4%) with every step between 3.2% and 4.6%, and the centre current at code 8 is unchanged. With the cascode (see below) the counts grew to 28 fixed and 50 at the centre.
 
 ## Ripple measured over the tone start
 
@@ -53,23 +53,31 @@ The system bench first printed a VQ ripple of 1.35 mV at tt. The measurement win
 
 The drift bench at tt (CI run of revision 291881f, schematic) gave 11.92% at -40 C and 1.32 V, inside the 12% row with little margin, and 5.1% of it came from the supply. The cause was first put down to M3's output resistance, but M3's current ratio to the VFREQ diode moves only 0.5% from 1.08 V to 1.32 V. The real cause is the trim DAC. Its NMOS fingers had their drains on VFREQ, which moves from 0.42 V to 0.64 V over that range at code 8, and an L 2u finger gains about 7% of current for every 0.1 V of drain voltage, so I_f rose 15%.
 
-An NMOS cascode (16u/1u) now sits between the DAC's summing node SUM and the VFREQ diode. Its gate comes from a 0.48 uA branch mirrored from IREF into a two-device stack, which holds SUM at 0.15 V to 0.29 V over the corners at code 8, and which is off while PD_N is low. M3's current at code 8 and -40 C now moves 2.5% from 1.08 V to 1.32 V instead of 15.7% (kriq_bias alone with a copy of M3, schematic). The drift bench at tt now gives the figures below (schematic, trimmed code 9).
+An NMOS cascode (16u/1u) now sits between the DAC's summing node SUM and the VFREQ diode. Its gate comes from a 0.48 uA branch mirrored from IREF into a two-device stack, which holds SUM at 0.17 V to 0.29 V over the corners at code 8, and which is off while PD_N is low. M3's current at code 8 and -40 C now moves 2.5% from 1.08 V to 1.32 V instead of 15.7% (kriq_bias alone with a copy of M3, schematic). The drift bench at tt now gives the figures below (schematic, trimmed code 8).
 
 | Point | fc (MHz) | Drift |
 |---|---|---|
-| 27 C, 1.2 V (reference) | 10.121 | |
-| -40 C, 1.08 V | 10.563 | +4.36% |
-| -40 C, 1.32 V | 10.435 | +3.09% |
-| 85 C, 1.08 V | 9.568 | -5.47% |
-| 85 C, 1.32 V | 9.622 | -4.93% |
+| 27 C, 1.2 V (reference) | 9.928 | |
+| -40 C, 1.08 V | 10.368 | +4.44% |
+| -40 C, 1.32 V | 10.236 | +3.10% |
+| 85 C, 1.08 V | 9.393 | -5.38% |
+| 85 C, 1.32 V | 9.434 | -4.97% |
 
-The supply term is now -1.2% at -40 C and +0.6% at 85 C. The temperature term also shrank, because SUM follows temperature (0.18 V at -40 C, 0.29 V at 85 C at code 8), so the DAC current grows faster than IREF and offsets part of the fall of mobility.
+The supply term is now -1.3% at -40 C and +0.4% at 85 C. The temperature term also shrank, because SUM follows temperature (0.18 V at -40 C, 0.29 V at 85 C at code 8, kriq_bias alone, schematic), so the DAC current grows faster than IREF and offsets part of the fall of mobility.
 
-The cascode has no headroom at the fast and hot crossing with the low supply. At ff, 85 C and 1.08 V with code 15, VFREQ is 0.24 V against 0.20 V on SUM, so the cascode is in triode there and the DAC current again moves 5% from 1.08 V to 1.32 V (kriq_bias alone, schematic). That crossing is not a sign-off corner, and a trimmed ff part runs near code 7.
+The cascode has no headroom at the fast and hot crossing with the low supply. At ff, 85 C and 1.08 V with code 15, VFREQ is 0.24 V against 0.20 V on SUM, so the cascode is in triode there and the DAC current again moves 5% from 1.08 V to 1.32 V (kriq_bias alone, schematic). That crossing is not a sign-off corner, and a trimmed ff part runs near code 6.
 
 ## DAC current lost to the cascode
 
-The first cascoded DAC kept the old finger counts, and the DAC current at code 8 fell by 13% at tt, 27 C and 1.2 V (kriq_bias alone, schematic). The cause is the same drain-voltage dependence: the fingers used to run at VFREQ, about 0.48 V there, and now run at SUM, about 0.23 V. Every operating point of the filter follows I_f, so the fingers were raised from 42 to 48 at the centre (fixed part 26, MSB 22, bit 2 nine fingers) to bring the centre back near its old value. I_f at code 8 is now 5.7 uA, 4% below the old 6.0 uA. The untrimmed cutoff is 9.73 MHz at tt, 9.02 MHz at ss_cold and 10.64 MHz at ff_hot (trim bench, schematic).
+The first cascoded DAC kept the old finger counts, and the DAC current at code 8 fell by 13% at tt, 27 C and 1.2 V (kriq_bias alone, schematic). The cause is the same drain-voltage dependence: the fingers used to run at VFREQ, about 0.48 V there, and now run at SUM, about 0.23 V. Every operating point of the filter follows I_f. A first resizing to 48 fingers at the centre still left I_f 6% low at ss_cold, and the hd3 bench at ss_cold fell from -40.8 dBc to -40.35 dBc against the -40 dBc row (schematic). The centre is now 50 fingers (fixed part 28, MSB 22, bit 2 nine fingers), which puts M3's current at code 8 within 2.1% of the uncascoded DAC at ss_cold, 0.8% at tt and 0.4% at ff_hot (kriq_bias alone, schematic). I_f at code 8 is 6.0 uA at 27 C, and the hd3 bench at ss_cold gives -40.64 dBc (schematic). The untrimmed cutoff is 9.93 MHz at tt, 9.20 MHz at ss_cold and 10.87 MHz at ff_hot (trim bench, schematic).
+
+The dac bench checks the curve at every process corner, 27 C and 1.2 V (schematic):
+
+| Corner | fc, code 0 (MHz) | fc, code 15 (MHz) | Steps | Margin of 10 MHz inside the curve |
+|---|---|---|---|---|
+| tt | 7.49 | 12.69 | 2.98% to 4.19% | 25.1% |
+| ss_cold | 7.09 | 11.58 | 2.74% to 3.85% | 15.8% |
+| ff_hot | 8.04 | 14.05 | 3.21% to 4.49% | 19.6% |
 
 ## Loop Q without the master's conductance at lock
 
@@ -77,9 +85,9 @@ The loop bench first derived R2 from s^2 + a·R2·s + a/C2q and gave a loop Q of
 
 | Corner | gd (uS) | Loop Q, drawn R2 | Loop Q, gd alone | R2 for a loop Q of 1/2 |
 |---|---|---|---|---|
-| tt | 9.45 | 0.29 | 0.62 | 7.2 kohm |
-| ss_cold | 14.37 | 0.22 | 0.41 | none needed |
-| ff_hot | 6.26 | 0.38 | 0.90 | 17.6 kohm |
+| tt | 9.43 | 0.29 | 0.63 | 7.4 kohm |
+| ss_cold | 14.35 | 0.22 | 0.41 | none needed |
+| ff_hot | 6.25 | 0.38 | 0.91 | 17.7 kohm |
 
 ## Filter oscillation during start-up
 
