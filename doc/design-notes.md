@@ -69,7 +69,7 @@ The cascode has no headroom at the fast and hot crossing with the low supply. At
 
 ## DAC current lost to the cascode
 
-The first cascoded DAC kept the old finger counts, and the DAC current at code 8 fell by 13% at tt, 27 C and 1.2 V (kriq_bias alone, schematic). The cause is the same drain-voltage dependence: the fingers used to run at VFREQ, about 0.48 V there, and now run at SUM, about 0.23 V. Every operating point of the filter follows I_f. A first resizing to 48 fingers at the centre still left I_f 6% low at ss_cold, and the hd3 bench at ss_cold fell from -40.8 dBc to -40.35 dBc against the -40 dBc row (schematic). The centre is now 50 fingers (fixed part 28, MSB 22, bit 2 nine fingers), which puts M3's current at code 8 within 2.1% of the uncascoded DAC at ss_cold, 0.8% at tt and 0.4% at ff_hot (kriq_bias alone, schematic). I_f at code 8 is 6.0 uA at 27 C, and the hd3 bench at ss_cold gives -40.64 dBc (schematic). The untrimmed cutoff is 9.93 MHz at tt, 9.20 MHz at ss_cold and 10.87 MHz at ff_hot (trim bench, schematic). At ss_cold with code 15, where the DAC current is now highest against the old design, VQ at lock keeps 0.164 V below the integrator's ceiling (headroom bench, schematic), against 0.176 V before.
+The first cascoded DAC kept the old finger counts, and the DAC current at code 8 fell by 13% at tt, 27 C and 1.2 V (kriq_bias alone, schematic). The cause is the same drain-voltage dependence: the fingers used to run at VFREQ, about 0.48 V there, and now run at SUM, about 0.23 V. Every operating point of the filter follows I_f. A first resizing to 48 fingers at the centre still left I_f 6% low at ss_cold, and the hd3 bench at ss_cold fell from -40.8 dBc to -40.35 dBc against the -40 dBc row (schematic). The centre is now 50 fingers (fixed part 28, MSB 22, bit 2 nine fingers), which puts M3's current at code 8 within 2.1% of the uncascoded DAC at ss_cold, 0.8% at tt and 0.4% at ff_hot (kriq_bias alone, schematic). I_f at code 8 is 6.0 uA at 27 C, and the hd3 bench at ss_cold gives -40.64 dBc (schematic). The untrimmed cutoff is 9.93 MHz at tt, 9.20 MHz at ss_cold and 10.87 MHz at ff_hot (trim bench, schematic). At ss_cold with code 15, VQ at lock keeps 0.164 V below the integrator's ceiling (headroom bench, schematic), against 0.176 V before.
 
 The dac bench checks the curve at every process corner, 27 C and 1.2 V (schematic):
 
