@@ -97,16 +97,26 @@ def point_deck(header_text, netlist, code):
 vinp sp vcm dc 0 ac 0.5
 vinn sn vcm dc 0 ac -0.5
 
+* master output forcing, open during the transient
+* The correction loops follow the master's common mode, so the AC run holds
+* the master at its lock point.
+rforce xdut.mp mpf 1e15
+vforce mpf xdut.mn dc 0
+
 .control
 set num_threads=1
-save v(vq)
+save v(vq) v(xdut.mp) v(xdut.mn)
 {SETTLE}
 meas tran vq_lock avg v(vq) {LOCK_WINDOW}
+let vc1q = v(xdut.mp)-v(xdut.mn)
+meas tran v0_signed avg vc1q {LOCK_WINDOW}
 echo "vq_lock = $&vq_lock"
 let vsupply = @vdd[dc]
 alter vpd_n_ac dc = $&vsupply
 alter rhold = 1
 alter vhold dc = $&vq_lock
+alter rforce = 1
+alter vforce dc = $&v0_signed
 save all
 ac dec 100 100k 100meg
 let hdb = db(v(outp)-v(outn))
@@ -256,11 +266,19 @@ vinn sn cmx dc 0
 rforce xdut.mp mpf 1e15
 vforce mpf xdut.mn dc 0 ac 0
 
+* correction gates, held for the passive common-mode loop gain
+rhcn1 xdut.xfilter.vcn1 vhcn1 1e15
+vhcn1 vhcn1 0 dc 0
+rhcout xdut.xfilter.vcout vhcout 1e15
+vhcout vhcout 0 dc 0
+
 .control
 set num_threads=1
-save v(vq) v(xdut.mp) v(xdut.mn)
+save v(vq) v(xdut.mp) v(xdut.mn) v(xdut.xfilter.vcn1) v(xdut.xfilter.vcout)
 {SETTLE}
 meas tran vq_lock avg v(vq) {LOCK_WINDOW}
+meas tran vcn1_lock avg v(xdut.xfilter.vcn1) {LOCK_WINDOW}
+meas tran vcout_lock avg v(xdut.xfilter.vcout) {LOCK_WINDOW}
 let vc1q = v(xdut.mp)-v(xdut.mn)
 meas tran v0_signed avg vc1q {LOCK_WINDOW}
 let v0 = abs(v0_signed)
@@ -274,7 +292,13 @@ alter rhold = 1
 alter vhold dc = $&vq_lock
 
 * common-mode loop gain from the input common mode to N1 and OUT
+* The correction loops act at 1 kHz, so their gates are held to see the
+* passive loop N1, S4, OUT, S2 alone.
 save all
+alter rhcn1 = 1
+alter vhcn1 dc = $&vcn1_lock
+alter rhcout = 1
+alter vhcout dc = $&vcout_lock
 alter vcmac ac = 1
 ac lin 1 1k 1k
 let n1cm = (v(xdut.xfilter.n1p)+v(xdut.xfilter.n1n))/2
@@ -285,6 +309,8 @@ let a1 = -x/(1-x*a2)
 let cm_loop_gain = a1*a2
 echo "cm_loop_gain = $&cm_loop_gain"
 alter vcmac ac = 0
+alter rhcn1 = 1e15
+alter rhcout = 1e15
 
 * master forced to +v0 and -v0: chord conductance, Gm and C1q
 alter rforce = 1

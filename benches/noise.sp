@@ -4,17 +4,26 @@
 vinp sp vcm dc 0 ac 0.5
 vinn sn vcm dc 0
 
+* master output forcing, open during the transient
+* the correction loops follow the master's common mode, so the master is held at its lock point
+rforce xdut.mp mpf 1e15
+vforce mpf xdut.mn dc 0
+
 .control
 set num_threads=1
-save v(vq)
+save v(vq) v(xdut.mp) v(xdut.mn)
 tran 2n 16u
 
-* hold VQ at the settled value
+* hold VQ and the master at the settled values
 meas tran vq_lock avg v(vq) from=15u to=16u
+let vc1q = v(xdut.mp)-v(xdut.mn)
+meas tran v0_signed avg vc1q from=15u to=16u
 let vsupply = @vdd[dc]
 alter vpd_n_ac dc = $&vsupply
 alter rhold = 1
 alter vhold dc = $&vq_lock
+alter rforce = 1
+alter vforce dc = $&v0_signed
 
 * integrated from 1 kHz to 20 MHz; ngspice gives onoise_total in V rms
 save all
