@@ -30,6 +30,34 @@ rpd_n pd_n_src pd_n 100
 vkick kick_src 0 pulse(0 {vdd} 1.7u 1n 1n 400n 1)
 rkick kick_src kick 100
 
+* Q loop released with the kick, no offset search
+* its dc value is what an AC run after the transient sees
+vqen qen_src 0 dc {vdd} pwl(0 0 1.7u 0 1.701u {vdd})
+rqen qen_src qen 1k
+vaz az_src 0 dc 0
+raz az_src az 1k
+
+* offset trim code pins, mid-scale unless a bench sets ocode
+.param ocode=32
+.param obit5={floor(ocode/32)}
+.param obit4={floor(ocode/16)-2*floor(ocode/32)}
+.param obit3={floor(ocode/8)-2*floor(ocode/16)}
+.param obit2={floor(ocode/4)-2*floor(ocode/8)}
+.param obit1={floor(ocode/2)-2*floor(ocode/4)}
+.param obit0={ocode-2*floor(ocode/2)}
+votrim5 otrim5_src 0 dc {vdd*obit5}
+votrim4 otrim4_src 0 dc {vdd*obit4}
+votrim3 otrim3_src 0 dc {vdd*obit3}
+votrim2 otrim2_src 0 dc {vdd*obit2}
+votrim1 otrim1_src 0 dc {vdd*obit1}
+votrim0 otrim0_src 0 dc {vdd*obit0}
+rotrim5 otrim5_src otrim5 1k
+rotrim4 otrim4_src otrim4 1k
+rotrim3 otrim3_src otrim3 1k
+rotrim2 otrim2_src otrim2 1k
+rotrim1 otrim1_src otrim1 1k
+rotrim0 otrim0_src otrim0 1k
+
 * 500 ohm a side; the bench drives sp and sn against VCM
 rinp sp inp 500
 rinn sn inn 500
@@ -38,7 +66,7 @@ rinn sn inn 500
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-xdut inp inn outp outn vcm iref trim3 trim2 trim1 trim0 pd_n kick cmp vq vdd 0 kriq_analog
+xdut inp inn outp outn vcm iref trim3 trim2 trim1 trim0 pd_n az qen kick otrim5 otrim4 otrim3 otrim2 otrim1 otrim0 cmp vq vdd 0 kriq_analog
 
 * VQ hold for small-signal runs, open during transients
 rhold vq vqh 1e15

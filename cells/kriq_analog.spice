@@ -1,7 +1,7 @@
 * KRIQ analog section
-.subckt kriq_analog INP INN OUTP OUTN VCM IREF TRIM3 TRIM2 TRIM1 TRIM0 PD_N KICK CMP VQ VDD VSS
+.subckt kriq_analog INP INN OUTP OUTN VCM IREF TRIM3 TRIM2 TRIM1 TRIM0 PD_N AZ QEN KICK OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 CMP VQ VDD VSS
 xfilter INP INN OUTP OUTN MP MN VCM VFREQ VQ VDD VSS kriq_filter
-xqloop MP MN VCM IBC IBGA IBGB KICK PD_N CMP VQ VDD VSS kriq_qloop
+xqloop MP MN VCM IBC IBGA IBGB IREF KICK PD_N QEN AZ OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 CMP VQ VDD VSS kriq_qloop
 xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 PD_N VFREQ IBC IBGA IBGB VQ VDD VSS kriq_bias
 
 * wire loads
@@ -12,6 +12,8 @@ cw_vq VQ VSS 40f
 cw_mp MP VSS 10f
 cw_mn MN VSS 10f
 cw_vcm VCM VSS 20f
+* IREF also runs to the offset trim in the loop
+cw_iref IREF VSS 10f
 cw_ibc IBC VSS 10f
 cw_ibga IBGA VSS 10f
 cw_ibgb IBGB VSS 10f

@@ -1,5 +1,5 @@
 * KRIQ Q loop
-.subckt kriq_qloop MP MN VCM IBC IBGA IBGB KICK PD_N CMP VQ VDD VSS
+.subckt kriq_qloop MP MN VCM IBC IBGA IBGB IREF KICK PD_N QEN AZ OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 CMP VQ VDD VSS
 
 * master charge capacitor
 * 1 pF at 1.5 fF/um2, the C1q of the loop equation
@@ -12,8 +12,11 @@ xcmp MP MN IBC CMP CMPB VDD VSS kriq_cmp
 xgma MP MN CMP IBGA VQ VDD VSS kriq_gmq
 xgmb MN MP CMPB IBGB VQ VDD VSS kriq_gmq
 
-* presets and kick
-xstart KICK PD_N MP MN VQ VQC VDD VSS kriq_qstart
+* presets, kick and the offset search short
+xstart KICK PD_N QEN AZ MP MN VQ VQC VDD VSS kriq_qstart
+
+* master offset trim
+xodac OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 MP MN IREF VDD VSS kriq_odac
 
 * integrator
 * 35 kohm sets the loop Q to 1/2, R2 = 2/sqrt(a*C2q) with a = k7*Gm*v0/C1q, k7 = 0.65 mS/V, Gm*v0 = 0.5 uA

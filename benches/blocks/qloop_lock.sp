@@ -16,11 +16,21 @@
 .include ../../cells/kriq_gmq.spice
 .include ../../cells/kriq_qstart.spice
 .include ../../cells/kriq_qloop.spice
+.include ../../cells/kriq_odac.spice
 
 * supply and controls
 vdd vdd 0 {vsup}
 vpd pd_n 0 pulse(0 {vsup} 100n 1n 1n 1 2)
 vkick kick 0 pulse(0 {vsup*(1-kickmp)} 1.7u 1n 1n 400n 1)
+* loop released with the kick, no search, offset trim at mid-scale
+vqen qen 0 pwl(0 0 1.7u 0 1.701u {vsup})
+vaz az 0 0
+votrim5 otrim5 0 {vsup}
+votrim_low otrim_low 0 0
+
+* IREF diode stand-in for the offset trim's bias
+iiref vdd iref 10u
+xirefd iref iref 0 0 sg13_lv_nmos w=84u l=2u ng=84
 
 * frequency bias stand-in
 xd vfreq vfreq vdd vdd sg13_lv_pmos w=2u l=2u ng=1
@@ -49,13 +59,13 @@ vkickp kickp 0 pulse(0 {vsup} 1.7u 1n 1n 400n 1)
 xkickp mp kickp 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1
 .endif
 
-xloop mp mn vcm ibc ibga ibgb kick pd_n cmp vq vdd 0 kriq_qloop
+xloop mp mn vcm ibc ibga ibgb iref kick pd_n qen az otrim5 otrim_low otrim_low otrim_low otrim_low otrim_low cmp vq vdd 0 kriq_qloop
 
-* preset switch leakage check, PD_N high and both nodes at 0.9 V
+* preset switch leakage check, PD_N and QEN high and both nodes at 0.9 V
 vqs_pd qs_pd 0 {vsup}
 vqs_q qs_q 0 0.9
 vqs_qc qs_qc 0 0.9
-xqs 0 qs_pd qs_mp qs_mn qs_q qs_qc vdd 0 kriq_qstart
+xqs 0 qs_pd qs_pd 0 qs_mp qs_mn qs_q qs_qc vdd 0 kriq_qstart
 vqs_mp qs_mp 0 0.3
 vqs_mn qs_mn 0 0.3
 
