@@ -55,7 +55,7 @@ sim-gates: logic
 
 # Q-loop block benches at tt, plain ngspice decks with the kit's own start-up file
 blocks:
-	cd benches/blocks && for deck in qloop_cmp qloop_gmq qloop_lock; do \
+	cd benches/blocks && for deck in qloop_cmp qloop_gmq qloop_lock qloop_otrim; do \
 		SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b $$deck.sp || exit 1; \
 	done
 

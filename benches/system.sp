@@ -46,7 +46,7 @@ xdut inp inn outp outn vcm iref trim3 trim2 trim1 trim0 clk rst_n en ready vdd 0
 
 .control
 set num_threads=1
-save v(xdut.vq) v(inp) v(inn) v(outp) v(outn) i(vdd) v(xdut.kick) v(xdut.pd_n)
+save v(xdut.vq) v(inp) v(inn) v(outp) v(outn) i(vdd) v(xdut.kick) v(xdut.pd_n) v(xdut.otrim5) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0)
 tran 1n 36u 0 1n
 
 * KICK from the logic, as a check that it acted
@@ -56,6 +56,17 @@ let kick_us = kick_rise_us*1e6
 let kick_width_ns = (kick_fall_us - kick_rise_us)*1e9
 echo "kick_at_us = $&kick_us"
 echo "kick_width_ns = $&kick_width_ns"
+
+* offset code that the search left, read once KICK is up
+let t_code = kick_rise_us + 100e-9
+meas tran otrim5_v find v(xdut.otrim5) at=$&t_code
+meas tran otrim4_v find v(xdut.otrim4) at=$&t_code
+meas tran otrim3_v find v(xdut.otrim3) at=$&t_code
+meas tran otrim2_v find v(xdut.otrim2) at=$&t_code
+meas tran otrim1_v find v(xdut.otrim1) at=$&t_code
+meas tran otrim0_v find v(xdut.otrim0) at=$&t_code
+let otrim_code = 32*(otrim5_v gt 0.6) + 16*(otrim4_v gt 0.6) + 8*(otrim3_v gt 0.6) + 4*(otrim2_v gt 0.6) + 2*(otrim1_v gt 0.6) + (otrim0_v gt 0.6)
+echo "otrim_code = $&otrim_code"
 
 * vectors for the measurement script
 let vin = v(inp)-v(inn)

@@ -1,5 +1,5 @@
 * KRIQ master offset trim DAC
-.subckt kriq_odac OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 MP MN IREF VDD VSS
+.subckt kriq_odac OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 QEN MP MN IREF VDD VSS
 
 * bias for the reference device
 * one finger of the IREF diode, 0.12 uA PTAT, parked with IREF during power-down
@@ -96,6 +96,17 @@ xsnk5 SN5 PN VSS VSS sg13_lv_nmos w=32u l=8u ng=32
 xsnk5_mn MN OTRIM5 SN5 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsnk5_mp MP OB5 SN5 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* half step during the search
+* One unit pushes MN up by half a step while QEN is low, so each decision is taken at code - 0.5
+* and the held code ends within half a step of the offset. With QEN high its source and sink
+* both land on MP and cancel.
+xinvq_n QB QEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xinvq_p QB QEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsrcq SPQ Z VDD VDD sg13_lv_pmos w=1u l=8u ng=1
+xsrcq_mp MP QB SPQ VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsrcq_mn MN QEN SPQ VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsnkq MP PN VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+
 * wire loads
 cw_pa PA VSS 2f
 cw_y Y VSS 2f
@@ -104,6 +115,8 @@ cw_z Z VSS 5f
 cw_d D VSS 2f
 cw_pnd PND VSS 2f
 cw_pn PN VSS 4f
+cw_qb QB VSS 1f
+cw_spq SPQ VSS 1f
 cw_ob0 OB0 VSS 1f
 cw_ob1 OB1 VSS 1f
 cw_ob2 OB2 VSS 1f

@@ -16,7 +16,7 @@ xgmb MN MP CMPB IBGB VQ VDD VSS kriq_gmq
 xstart KICK PD_N QEN AZ MP MN VQ VQC VDD VSS kriq_qstart
 
 * master offset trim
-xodac OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 MP MN IREF VDD VSS kriq_odac
+xodac OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 QEN MP MN IREF VDD VSS kriq_odac
 
 * integrator
 * 35 kohm sets the loop Q to 1/2, R2 = 2/sqrt(a*C2q) with a = k7*Gm*v0/C1q, k7 = 0.65 mS/V, Gm*v0 = 0.5 uA
