@@ -78,7 +78,7 @@ echo "qloop_otrim: DAC codes 0 to 63, outputs at 0.32 V"
 let idiff = vector(64)
 let icommon = vector(64)
 let c = 0
-while c < 64
+while c lt 64
   let bit5 = floor(c/32)
   let bit4 = floor(c/16) - 2*floor(c/32)
   let bit3 = floor(c/8) - 2*floor(c/16)
@@ -248,7 +248,7 @@ foreach pass 1 2 3 4 5 6 7 8 9 10 11 12
   alter istim dc = $&istim_try
   tran 0.2n 400n
   meas tran cmp_read find v(cmp) at=360n
-  if cmp_read > 0.6
+  if cmp_read gt 0.6
     set high = "$midv"
   else
     set low = "$midv"
@@ -279,7 +279,7 @@ foreach offset 137e-9 -411e-9 -6e-9 590e-9
     alter vb0 dc = $&v0
     tran 0.2n 400n
     meas tran cmp_read find v(cmp) at=360n
-    if cmp_read < 0.6
+    if cmp_read lt 0.6
       set code = "$tryv"
     end
   end

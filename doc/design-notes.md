@@ -60,3 +60,27 @@ Until VQ comes within about 0.1 V of lock, M7 is too weak to cancel the cross-co
 ## Bench mistakes
 
 Three bench errors were found and fixed while the benches were brought up, each of which would have given no figure rather than a wrong one. ngspice keeps a vector only in its own analysis plot, so figures are echoed right after each analysis and values are carried across with `set`. A `save` line before the transient also limits later AC runs, so AC runs come after `save all`. `vdb(v(a)-v(b))` is a syntax error in ngspice 45, so the trim bench uses `db()`.
+
+## Common-mode current of the offset DAC
+
+The first offset DAC (kriq_odac) mirrored its unit through plain diodes, and benches/blocks/qloop_otrim.sp (tt, schematic) measured 68 nA of net common-mode current at every code, 3.3 steps, with the NMOS side 11% above the PMOS side. The PMOS reference diode sat at 0.33 V of source-drain voltage against 0.7 V at the PMOS units, and the PMOS copy that feeds the NMOS reference at 1.05 V. A PMOS follower now lifts the reference's gate above its drain and an NMOS follower holds the NMOS reference's drain a Vgs above its gate, so each reference sees its units' drain voltage. The same bench then gives 8.3 nA (0.42 of a step), with every step between 19.4 nA and 19.7 nA.
+
+## Sign search ends within a step
+
+The DAC's half-step offset alone does not bring a sign search within half a step. The search always stops at the largest code whose residue is still negative, so the residue lies between minus one step and zero. In qloop_otrim (tt, schematic, 50 MHz timing) an offset of -6 nA ended at code 31 with -15.7 nA. One extra unit now pushes MN up by half a step while QEN is low, so every decision is taken at the code less half a step, and with QEN high its source and sink both land on MP and cancel. An offset of +137 nA then ends at code 25 with +9.3 nA, and a part with no offset ends at code 32 with +9.6 nA (qmis bench at tt, schematic).
+
+## Offset DAC unit over temperature
+
+A unit mirrored from IREF grows 1.54 times from -40 C to 85 C, while the master's offset current falls. Six mismatch samples of the master alone at tt gave offset currents that fell by 14% to 27% from -40 C to 85 C for the samples above 90 nA. The unit is therefore Vgs/R of a W/L 1/8 NMOS in deep weak inversion at 0.12 uA PTAT, held across an 875 kohm rppd by a two-transistor loop. qloop_otrim (schematic, tt process) gives a step of 0.92 times its -40 C value at 85 C, while the master's gm falls to 0.87 times, so the step referred to the master's input moves by 6.5% (193 uV to 205 uV).
+
+## Logic co-simulation runs once a session
+
+The first Q-over-mismatch bench was a single deck with a transient, an AC run and an operating point. Icarus can't restart within one ngspice session, so every analysis after the transient printed "mismatched XSPICE/co-simulator input counts" and the run was void, although its figures looked right. The bench is now a command (benches/kriq_qmis.py) that runs three decks with the same header and netlist, hence the same mismatch draw: the transient from EN, then the AC run and the residue's operating point, each with VQ, the loop controls and the code found held by 1 ohm sources.
+
+## Offset DAC start-up is slower than the search
+
+In the qmis bench's 30 mismatch samples at tt (schematic) the search's residue has a sigma of 20.1 nA, from -55.5 nA to +52.0 nA, and 8 of 30 samples lie outside the 15 nA budget, while the block bench's search from a settled DAC ends within half a step. A power-up transient of kriq_odac alone (tt, schematic, PD_N rising at 100 ns) shows why: the full-scale current reaches 13.7 uA at 0.3 us, is still 1.2 uA at 2 us against 0.62 uA settled, and has not settled at 6 us, with a common-mode current of up to 23 uA. The reference loop starts with Y high and M_c fully on, and the followers on Z and PN return only with their 40 nA biases against several pF of L 8u gates. The first decisions are taken 32 cycles after EN, so they see a DAC of the wrong scale. The fix is not built. It needs shorter unit devices (less gate capacitance for the same current) and plain diodes or followers with stronger bias on Z and PN, checked against a power-up settling time of 640 ns (32 cycles at 50 MHz). The residue's share of Q is small here (0.0043 dB/nA, 0.09 dB of sigma), so the Q figures below hold.
+
+## Q over mismatch after the offset trim
+
+The qmis bench (30 samples at tt, schematic, `signoff sim signoff/kriq.toml qmis --corner tt`) gives a gain at f0 of -2.87 dB mean and 0.79 dB sigma, from -4.18 dB to -1.17 dB, with 2 samples above -1.5 dB. The first cut gave -3.39 dB mean and 0.90 dB sigma with 6 samples outside. Q no longer follows the master's offset (correlation 0.11 with the residue, -0.19 with the code found), but it follows the lock value of VQ with a correlation of -0.75 (0.17 dB/mV, VQ sigma 3.6 mV). VQ at lock is set by the master's own M7, M5 and M3 against the slaves', so the remaining spread is the slaves' mismatch against the master, which larger M5, M6, M7 and M3 must reduce.
