@@ -63,7 +63,7 @@ Three bench errors were found and fixed while the benches were brought up, each 
 
 ## Common-mode current of the offset DAC
 
-The first offset DAC (kriq_odac) mirrored its unit through plain diodes, and benches/blocks/qloop_otrim.sp (tt, schematic) measured 68 nA of net common-mode current at every code, 3.3 steps, with the NMOS side 11% above the PMOS side. The PMOS reference diode sat at 0.33 V of source-drain voltage against 0.7 V at the PMOS units, and the PMOS copy that feeds the NMOS reference at 1.05 V. A PMOS follower now lifts the reference's gate above its drain and an NMOS follower holds the NMOS reference's drain a Vgs above its gate, so each reference sees its units' drain voltage. The same bench then gives 8.3 nA (0.42 of a step), with every step between 19.4 nA and 19.7 nA.
+The first offset DAC (kriq_odac) mirrored its unit through plain diodes, and benches/blocks/qloop_otrim.sp (tt, schematic) measured 68 nA of net common-mode current at every code, 3.3 steps, with the NMOS side 11% above the PMOS side. The NMOS reference diode sits at 0.15 V of drain-source voltage against 0.32 V at the NMOS units, and DIBL gives the units the difference. Followers that held each reference at its units' drain voltage brought it to 8 nA, but they made the DAC far too slow to start (next entry) and left a 1.2 mV ripple on VQ in qloop_lock. The followers are gone, the NMOS reference now has 18 unit fingers for 16 fingers of current, and the PMOS copy that feeds it drops its drain by one Vsg. qloop_otrim then gives 11.7 nA (0.59 of a step). The ratio holds only as far as DIBL tracks over the corners, which is not yet checked.
 
 ## Sign search ends within a step
 
@@ -71,7 +71,7 @@ The DAC's half-step offset alone does not bring a sign search within half a step
 
 ## Offset DAC unit over temperature
 
-A unit mirrored from IREF grows 1.54 times from -40 C to 85 C, while the master's offset current falls. Six mismatch samples of the master alone at tt gave offset currents that fell by 14% to 27% from -40 C to 85 C for the samples above 90 nA. The unit is therefore Vgs/R of a W/L 1/8 NMOS in deep weak inversion at 0.12 uA PTAT, held across an 875 kohm rppd by a two-transistor loop. qloop_otrim (schematic, tt process) gives a step of 0.92 times its -40 C value at 85 C, while the master's gm falls to 0.87 times, so the step referred to the master's input moves by 6.5% (193 uV to 205 uV).
+A unit mirrored from IREF grows 1.54 times from -40 C to 85 C, while the master's offset current falls. Six mismatch samples of the master alone at tt gave offset currents that fell by 14% to 27% from -40 C to 85 C for the samples above 90 nA. The unit is therefore Vgs/R of a W/L 1/8 NMOS in deep weak inversion at 0.12 uA PTAT, held across an 875 kohm rppd by a two-transistor loop. qloop_otrim (schematic, tt process) gives a step of 0.92 times its -40 C value at 85 C, while the master's gm falls to 0.87 times, so the step referred to the master's input moves by 6.0% (198 uV to 210 uV).
 
 ## Logic co-simulation runs once a session
 
@@ -79,7 +79,7 @@ The first Q-over-mismatch bench was a single deck with a transient, an AC run an
 
 ## Offset DAC start-up is slower than the search
 
-In the qmis bench's 30 mismatch samples at tt (schematic) the search's residue has a sigma of 20.1 nA, from -55.5 nA to +52.0 nA, and 8 of 30 samples lie outside the 15 nA budget, while the block bench's search from a settled DAC ends within half a step. A power-up transient of kriq_odac alone (tt, schematic, PD_N rising at 100 ns) shows why: the full-scale current reaches 13.7 uA at 0.3 us, is still 1.2 uA at 2 us against 0.62 uA settled, and has not settled at 6 us, with a common-mode current of up to 23 uA. The reference loop starts with Y high and M_c fully on, and the followers on Z and PN return only with their 40 nA biases against several pF of L 8u gates. The first decisions are taken 32 cycles after EN, so they see a DAC of the wrong scale. The fix is not built. It needs shorter unit devices (less gate capacitance for the same current) and plain diodes or followers with stronger bias on Z and PN, checked against a power-up settling time of 640 ns (32 cycles at 50 MHz). The residue's share of Q is small here (0.0043 dB/nA, 0.09 dB of sigma), so the Q figures below hold.
+In a first 30-sample run of the qmis bench (tt, schematic), the search's residue had a sigma of 20.1 nA, from -55.5 nA to +52.0 nA, with 8 of 30 samples outside the 15 nA budget, while the block bench's search from a settled DAC ended within half a step. A power-up transient of kriq_odac alone (tt, schematic, PD_N rising at 100 ns) showed why: with the followers of the previous entry and L 8u units, the full-scale current reached 13.7 uA at 0.3 us and was still 1.2 uA at 2 us against 0.62 uA settled. Y starts high with M_c fully on, and the followers on Z and PN returned only with their 40 nA biases against several pF of gates. The first decisions are taken 32 cycles after EN, so they saw a DAC of the wrong scale. With plain diodes and L 4u units the same transient rises monotonically to 93% of full scale 1 us after PD_N and settles by 2 us. That is still longer than 32 cycles at 50 MHz (640 ns), but the first decision, at code 32, does not depend on the DAC's scale, and the second comes 1.5 us after EN at 50 MHz.
 
 ## Q over mismatch after the offset trim
 
