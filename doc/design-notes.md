@@ -83,4 +83,4 @@ In a first 30-sample run of the qmis bench (tt, schematic), the search's residue
 
 ## Q over mismatch after the offset trim
 
-The qmis bench (30 samples at tt, schematic, `signoff sim signoff/kriq.toml qmis --corner tt`) gives a gain at f0 of -2.87 dB mean and 0.79 dB sigma, from -4.18 dB to -1.17 dB, with 2 samples above -1.5 dB. The first cut gave -3.39 dB mean and 0.90 dB sigma with 6 samples outside. Q no longer follows the master's offset (correlation 0.11 with the residue, -0.19 with the code found), but it follows the lock value of VQ with a correlation of -0.75 (0.17 dB/mV, VQ sigma 3.6 mV). VQ at lock is set by the master's own M7, M5 and M3 against the slaves', so the remaining spread is the slaves' mismatch against the master, which larger M5, M6, M7 and M3 must reduce.
+The qmis bench (30 samples at tt, schematic, `signoff sim signoff/kriq.toml qmis --corner tt`, 7.6 minutes on 8 cores, about 80 s of CPU a sample) gives a gain at f0 of -2.89 dB mean and 0.79 dB sigma, from -4.19 dB to -1.32 dB, with one sample above -1.5 dB, so the q_mismatch row is missed. The first cut gave -3.39 dB mean and 0.90 dB sigma with 6 samples outside. The search's residue has a sigma of 9.8 nA, from -20.1 nA to +23.8 nA, with 4 samples beyond the 15 nA budget. A SAR search ends within half a step only if the DAC's binary weights are exact, and the L 4u units leave about 5 nA of sigma at the major transitions. Q no longer follows the master's offset (correlation 0.04 with the residue, 0.03 dB of sigma, and -0.24 with the code found). It follows the lock value of VQ with a correlation of -0.65 (0.14 dB/mV, VQ sigma 3.6 mV). VQ at lock is set by the master's own M7, M5 and M3 against the slaves', so the remaining spread is the slaves' mismatch against the master, which larger M5, M6, M7 and M3 must reduce.
