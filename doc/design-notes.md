@@ -67,7 +67,7 @@ The first offset DAC (kriq_odac) mirrored its unit through plain diodes, and ben
 
 ## Sign search ends within a step
 
-The DAC's half-step offset alone does not bring a sign search within half a step. The search always stops at the largest code whose residue is still negative, so the residue lies between minus one step and zero. In qloop_otrim (tt, schematic, 50 MHz timing) an offset of -6 nA ended at code 31 with -15.7 nA. One extra unit now pushes MN up by half a step while QEN is low, so every decision is taken at the code less half a step, and with QEN high its source and sink both land on MP and cancel. An offset of +137 nA then ends at code 25 with +9.3 nA, and a part with no offset ends at code 32 with +9.6 nA (qmis bench at tt, schematic).
+The DAC's half-step offset alone does not bring a sign search within half a step. The search always stops at the largest code whose residue is still negative, so the residue lies between minus one step and zero. In qloop_otrim (tt, schematic, 50 MHz timing) an offset of -6 nA ended at code 31 with -15.7 nA. One extra unit now pushes MN up by half a step while QEN is low, so every decision is taken at the code less half a step, and with QEN high its source and sink both land on MP and cancel. With the final DAC the same bench ends at code 25 with +7.9 nA for +137 nA, at code 32 with +3.7 nA for -6 nA, at code 52 with -4.0 nA for -411 nA and at code 2 with +4.0 nA for +590 nA.
 
 ## Offset DAC unit over temperature
 
