@@ -129,3 +129,27 @@ The master at lock has ±v0 across C1q, and its cross-coupled pair then lowers i
 ## HD3 fell with the correction loops
 
 With the loops in place, the hd3 bench gives -42.1 dBc at tt, -35.6 dBc at ss_cold and -46.1 dBc at ff_hot (schematic), against -45.1, -40.8 and -48.1 dBc before, so ss_cold now misses the -40 dBc row. The signal's own common-mode shift at OUT is smaller (-1.9 mV at tt, -2.7 mV at ss_cold, against about 5 mV before), so that shift is not what grew. What changed is the slaves' operating point: they now sit at the master's common mode, 3.3 mV (tt) to 3.9 mV (ss_cold) below VCM, with the correction fingers adding 1 uA to 1.5 uA a side on N1 and OUT, and C1 and C2 were retuned for the lower Q. The dominant term is not yet found. A run with the loops referred to VCM instead of the master was not valid (the sense pair then loads the replica's output), so it decides nothing.
+
+## Common-mode current of the offset DAC
+
+The first offset DAC (kriq_odac) mirrored its unit through plain diodes, and benches/blocks/qloop_otrim.sp (tt, schematic) measured 68 nA of net common-mode current at every code, 3.3 steps, with the NMOS side 11% above the PMOS side. The NMOS reference diode sits at 0.15 V of drain-source voltage against 0.32 V at the NMOS units, and DIBL gives the units the difference. Followers that held each reference at its units' drain voltage brought it to 8 nA, but they made the DAC far too slow to start (next entry) and left a 1.2 mV ripple on VQ in qloop_lock. The followers are gone, the NMOS reference now has 18 unit fingers for 16 fingers of current, and the PMOS copy that feeds it drops its drain by one Vsg. qloop_otrim then gives 11.7 nA (0.59 of a step). The ratio holds only as far as DIBL tracks over the corners, which is not yet checked.
+
+## Sign search ends within a step
+
+The DAC's half-step offset alone does not bring a sign search within half a step. The search always stops at the largest code whose residue is still negative, so the residue lies between minus one step and zero. In qloop_otrim (tt, schematic, 50 MHz timing) an offset of -6 nA ended at code 31 with -15.7 nA. One extra unit now pushes MN up by half a step while QEN is low, so every decision is taken at the code less half a step, and with QEN high its source and sink both land on MP and cancel. With the final DAC the same bench ends at code 25 with +7.9 nA for +137 nA, at code 32 with +3.7 nA for -6 nA, at code 52 with -4.0 nA for -411 nA and at code 2 with +4.0 nA for +590 nA.
+
+## Offset DAC unit over temperature
+
+A unit mirrored from IREF grows 1.54 times from -40 C to 85 C, while the master's offset current falls. Six mismatch samples of the master alone at tt gave offset currents that fell by 14% to 27% from -40 C to 85 C for the samples above 90 nA. The unit is therefore Vgs/R of a W/L 1/8 NMOS in deep weak inversion at 0.12 uA PTAT, held across an 875 kohm rppd by a two-transistor loop. qloop_otrim (schematic, tt process) gives a step of 0.92 times its -40 C value at 85 C, while the master's gm falls to 0.87 times, so the step referred to the master's input moves by 6.0% (198 uV to 210 uV).
+
+## Logic co-simulation runs once a session
+
+The first Q-over-mismatch bench was a single deck with a transient, an AC run and an operating point. Icarus can't restart within one ngspice session, so every analysis after the transient printed "mismatched XSPICE/co-simulator input counts" and the run was void, although its figures looked right. The bench is now a command (benches/kriq_qmis.py) that runs three decks with the same header and netlist, hence the same mismatch draw: the transient from EN, then the AC run and the residue's operating point, each with VQ, the loop controls and the code found held by 1 ohm sources.
+
+## Offset DAC start-up is slower than the search
+
+In a first 30-sample run of the qmis bench (tt, schematic), the search's residue had a sigma of 20.1 nA, from -55.5 nA to +52.0 nA, with 8 of 30 samples outside the 15 nA budget, while the block bench's search from a settled DAC ended within half a step. A power-up transient of kriq_odac alone (tt, schematic, PD_N rising at 100 ns) showed why: with the followers of the previous entry and L 8u units, the full-scale current reached 13.7 uA at 0.3 us and was still 1.2 uA at 2 us against 0.62 uA settled. Y starts high with M_c fully on, and the followers on Z and PN returned only with their 40 nA biases against several pF of gates. The first decisions are taken 32 cycles after EN, so they saw a DAC of the wrong scale. With plain diodes and L 4u units the same transient rises monotonically to 93% of full scale 1 us after PD_N and settles by 2 us. That is still longer than 32 cycles at 50 MHz (640 ns), but the first decision, at code 32, does not depend on the DAC's scale, and the second comes 1.5 us after EN at 50 MHz.
+
+## Q over mismatch after the offset trim
+
+The qmis bench (30 samples at tt, schematic, `signoff sim signoff/kriq.toml qmis --corner tt`, 7.6 minutes on 8 cores, about 80 s of CPU a sample) gives a gain at f0 of -2.89 dB mean and 0.79 dB sigma, from -4.19 dB to -1.32 dB, with one sample above -1.5 dB, so the q_mismatch row is missed. The first cut gave -3.39 dB mean and 0.90 dB sigma with 6 samples outside. The search's residue has a sigma of 9.8 nA, from -20.1 nA to +23.8 nA, with 4 samples beyond the 15 nA budget. A SAR search ends within half a step only if the DAC's binary weights are exact, and the L 4u units leave about 5 nA of sigma at the major transitions. Q no longer follows the master's offset (correlation 0.04 with the residue, 0.03 dB of sigma, and -0.24 with the code found). It follows the lock value of VQ with a correlation of -0.65 (0.14 dB/mV, VQ sigma 3.6 mV). VQ at lock is set by the master's own M7, M5 and M3 against the slaves', so the remaining spread is the slaves' mismatch against the master, which larger M5, M6, M7 and M3 must reduce.
