@@ -152,7 +152,7 @@ def run(folder, name, text):
 
 
 # Search, KICK and lock from enable
-SETTLE = """save v(xdut.vq) v(xdut.kick) v(xdut.otrim5) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0)
+SETTLE = """save v(xdut.vq) v(xdut.xanalog.mp) v(xdut.xanalog.mn) v(xdut.kick) v(xdut.otrim5) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0)
 tran 2n 17u
 meas tran kick_rise when v(xdut.kick)=0.6 rise=1
 let t_code = kick_rise + 100e-9
@@ -164,6 +164,8 @@ meas tran otrim1_v find v(xdut.otrim1) at=$&t_code
 meas tran otrim0_v find v(xdut.otrim0) at=$&t_code
 meas tran vq_lock avg v(xdut.vq) from=16u to=17u
 meas tran vq_early avg v(xdut.vq) from=15u to=15.5u
+let vc1q = v(xdut.xanalog.mp)-v(xdut.xanalog.mn)
+meas tran v0_signed avg vc1q from=16u to=17u
 echo "kick_s = $&kick_rise"
 echo "otrim5 = $&otrim5_v"
 echo "otrim4 = $&otrim4_v"
@@ -173,9 +175,10 @@ echo "otrim1 = $&otrim1_v"
 echo "otrim0 = $&otrim0_v"
 echo "vq_lock = $&vq_lock"
 echo "vq_early = $&vq_early"
+echo "v0 = $&v0_signed"
 """
 SETTLE_NAMES = ["kick_s", "otrim5", "otrim4", "otrim3", "otrim2", "otrim1", "otrim0",
-                "vq_lock", "vq_early"]
+                "vq_lock", "vq_early", "v0"]
 
 
 def hold(code, vq, vdd):
@@ -203,8 +206,12 @@ def command_qmis(args):
     vq = settled["vq_lock"]
     print(f"search: code {code}, KICK at {settled['kick_s'] * 1e6:.3f} us, VQ {vq:.4f} V", flush=True)
 
-    # AC with VQ and the code held; the logic starts afresh here, so it runs only once in each deck
+    # AC with VQ, the code and the master's lock point held; the logic starts
+    # afresh here, so it runs only once in each deck. The correction loops
+    # follow the master's common mode, which depends on its amplitude.
     ac_control = f"""{hold(code, vq, vdd)}
+alter rforce = 1
+alter vforce dc = {settled['v0']:.6f}
 save all
 ac dec 100 10k 100meg
 let h = v(outp)-v(outn)
@@ -229,6 +236,7 @@ echo "residue_a = $&residue"
     print(f"kick_us = {settled['kick_s'] * 1e6:.4f}")
     print(f"otrim_code = {code}")
     print(f"vq_lock_v = {vq:.5f}")
+    print(f"v0_mv = {settled['v0'] * 1e3:.3f}")
     print(f"vq_drift_mv = {(vq - settled['vq_early']) * 1e3:.4f}")
     print(f"residue_na = {residue * 1e9:.3f}")
     print(f"q_gain_db = {q_gain:.4f}")

@@ -150,7 +150,9 @@ if "tran 2n 17u" in text:
     print("vq_lock = 0.6651")
     if mode != "no_vq":
         print("vq_early = 0.6649")
+    print("v0 = -0.0581")
 elif "wrdata qmis_ac.txt" in text:
+    assert "alter vforce dc = -0.058100" in text
     q, f0 = 0.5, 10e6
     with open(pathlib.Path(sys.argv[-1]).parent / "qmis_ac.txt", "w") as out:
         for k in range(401):
@@ -198,6 +200,7 @@ def test_command_prints_the_figures(tmp_path):
     assert float(figures["q_gain_db"]) == pytest.approx(-6.0206, abs=0.01)
     assert float(figures["kick_us"]) == pytest.approx(7.75, abs=0.001)
     assert float(figures["vq_drift_mv"]) == pytest.approx(0.2, abs=0.001)
+    assert float(figures["v0_mv"]) == pytest.approx(-58.1, abs=0.001)
 
 
 def test_command_fails_on_a_missing_figure(tmp_path):
