@@ -5,10 +5,9 @@ xqloop MP MN VCM IBC IBGA IBGB IREF KICK PD_N QEN AZ OTRIM5 OTRIM4 OTRIM3 OTRIM2
 xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 PD_N VFREQ IBC IBGA IBGB VQ VDD VSS kriq_bias
 
 * wire loads
-* VFREQ runs along all six transconductors
-cw_vfreq VFREQ VSS 40f
-* VQ runs from the loop across the core
-cw_vq VQ VSS 40f
+* VFREQ and VQ from their blocks to the core's edge; the runs inside the core are extracted
+cw_vfreq VFREQ VSS 10f
+cw_vq VQ VSS 10f
 cw_mp MP VSS 10f
 cw_mn MN VSS 10f
 cw_vcm VCM VSS 20f
