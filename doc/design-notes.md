@@ -43,7 +43,7 @@ With the synthesised logic as 89 kit cells (994 transistors), the system bench a
 
 ## Trim DAC span
 
-The first DAC followed the plan's example, a fixed part of 26 unit fingers, two fingers a code up to code 8 and three above it. Its curve at tt (dac bench) ran only from 8.01 MHz to 11.98 MHz, -19.7% and +20.2% of the untrimmed cutoff, with steps of 2.2% to 3.5%. The cause is that the cutoff follows the DAC current only to the power 0.46 here, less than the 0.64 of gm1 alone, and a DAC that is linear in each half cannot reach ±26% without a bottom step above 5%. The fixed part is now 21 fingers, and TRIM2 and TRIM3 each enlarge the lower bits' steps, which gives four segments of four codes. The curve at tt now runs from 7.25 MHz to 12.79 MHz (-27.2% and +28.4%) with every step between 3.2% and 4.6%, and the centre current at code 8 is unchanged.
+The first DAC followed the plan's example, a fixed part of 26 unit fingers, two fingers a code up to code 8 and three above it. Its curve at tt (dac bench) ran only from 8.01 MHz to 11.98 MHz, -19.7% and +20.2% of the untrimmed cutoff, with steps of 2.2% to 3.5%. The cause is that the cutoff follows the DAC current only to the power 0.46 here, less than the 0.64 of gm1 alone, and a DAC that is linear in each half cannot reach ±26% without a bottom step above 5%. The fixed part is now 21 fingers, and TRIM2 and TRIM3 each enlarge the lower bits' steps, which gives four segments of four codes. The curve at tt now runs from 7.25 MHz to 12.79 MHz (-27.2% and +28.4%) with every step between 3.2% and 4.6%, and the centre current at code 8 is unchanged. With the cascode (see below) the counts grew to 28 fixed and 50 at the centre.
 
 ## Ripple measured over the tone start
 
@@ -51,7 +51,43 @@ The system bench first printed a VQ ripple of 1.35 mV at tt. The measurement win
 
 ## Supply sensitivity of the cutoff
 
-The drift bench at tt (CI run of revision 291881f) gives 11.92% at -40 C and 1.32 V, inside the 12% row with little margin. Most of it comes from the supply: at -40 C the cutoff moves by 5.1% from 1.08 V to 1.32 V, because M3's source-drain voltage follows VDD while the VFREQ diode's does not, and M3's output resistance at L = 2 um is low. A longer M3 or a diode that copies M3's drain voltage would reduce it.
+The drift bench at tt (CI run of revision 291881f, schematic) gave 11.92% at -40 C and 1.32 V, inside the 12% row with little margin, and 5.1% of it came from the supply. The cause was first put down to M3's output resistance, but M3's current ratio to the VFREQ diode moves only 0.5% from 1.08 V to 1.32 V. The real cause is the trim DAC. Its NMOS fingers had their drains on VFREQ, which moves from 0.42 V to 0.64 V over that range at code 8, and an L 2u finger gains about 7% of current for every 0.1 V of drain voltage, so I_f rose 15%.
+
+An NMOS cascode (16u/1u) now sits between the DAC's summing node SUM and the VFREQ diode. Its gate comes from a 0.48 uA branch mirrored from IREF into a two-device stack, which holds SUM at 0.17 V to 0.29 V over the corners at code 8, and which is off while PD_N is low. M3's current at code 8 and -40 C now moves 2.5% from 1.08 V to 1.32 V instead of 15.7% (kriq_bias alone with a copy of M3, schematic). The drift bench at tt now gives the figures below (schematic, trimmed code 8).
+
+| Point | fc (MHz) | Drift |
+|---|---|---|
+| 27 C, 1.2 V (reference) | 9.928 | |
+| -40 C, 1.08 V | 10.368 | +4.44% |
+| -40 C, 1.32 V | 10.236 | +3.10% |
+| 85 C, 1.08 V | 9.393 | -5.38% |
+| 85 C, 1.32 V | 9.434 | -4.97% |
+
+The supply term is now -1.3% at -40 C and +0.4% at 85 C. The temperature term also shrank, because SUM follows temperature (0.18 V at -40 C, 0.29 V at 85 C at code 8, kriq_bias alone, schematic), so the DAC current grows faster than IREF and offsets part of the fall of mobility.
+
+The cascode has no headroom at the fast and hot crossing with the low supply. At ff, 85 C and 1.08 V with code 15, VFREQ is 0.24 V against 0.20 V on SUM, so the cascode is in triode there and the DAC current again moves 5% from 1.08 V to 1.32 V (kriq_bias alone, schematic). That crossing is not a sign-off corner, and a trimmed ff part runs near code 6.
+
+## DAC current lost to the cascode
+
+The first cascoded DAC kept the old finger counts, and the DAC current at code 8 fell by 13% at tt, 27 C and 1.2 V (kriq_bias alone, schematic). The cause is the same drain-voltage dependence: the fingers used to run at VFREQ, about 0.48 V there, and now run at SUM, about 0.23 V. Every operating point of the filter follows I_f. A first resizing to 48 fingers at the centre still left I_f 6% low at ss_cold, and the hd3 bench at ss_cold fell from -40.8 dBc to -40.35 dBc against the -40 dBc row (schematic). The centre is now 50 fingers (fixed part 28, MSB 22, bit 2 nine fingers), which puts M3's current at code 8 within 2.1% of the uncascoded DAC at ss_cold, 0.8% at tt and 0.4% at ff_hot (kriq_bias alone, schematic). I_f at code 8 is 6.0 uA at 27 C, and the hd3 bench at ss_cold gives -40.64 dBc (schematic). The untrimmed cutoff is 9.93 MHz at tt, 9.20 MHz at ss_cold and 10.87 MHz at ff_hot (trim bench, schematic). At ss_cold with code 15, VQ at lock keeps 0.164 V below the integrator's ceiling (headroom bench, schematic), against 0.176 V before.
+
+The dac bench checks the curve at every process corner, 27 C and 1.2 V (schematic):
+
+| Corner | fc, code 0 (MHz) | fc, code 15 (MHz) | Steps | Margin of 10 MHz inside the curve |
+|---|---|---|---|---|
+| tt | 7.49 | 12.69 | 2.98% to 4.19% | 25.1% |
+| ss_cold | 7.09 | 11.58 | 2.74% to 3.85% | 15.8% |
+| ff_hot | 8.04 | 14.05 | 3.21% to 4.49% | 19.6% |
+
+## Loop Q without the master's conductance at lock
+
+The loop bench first derived R2 from s^2 + a·R2·s + a/C2q and gave a loop Q of 0.55 with the drawn 33.4 kohm at tt. That equation leaves out the master's own small-signal conductance gd at its lock point. The loop nulls the master's chord conductance over ±v0, so at v0 itself the master sits at a positive gd, which adds gd/C1q to the damping term. The loop bench now measures gd with VQ held at lock (1 mV either side of v0) and uses s^2 + (gd/C1q + a·R2)·s + a/C2q. At ss_cold gd alone already overdamps the loop, so no series resistor is needed there for a loop Q of 1/2 and r2_kohm is printed as 0, with gd_overdamps = 1 (loop bench, schematic).
+
+| Corner | gd (uS) | Loop Q, drawn R2 | Loop Q, gd alone | R2 for a loop Q of 1/2 |
+|---|---|---|---|---|
+| tt | 9.43 | 0.29 | 0.63 | 7.4 kohm |
+| ss_cold | 14.35 | 0.22 | 0.41 | none needed |
+| ff_hot | 6.25 | 0.38 | 0.91 | 17.7 kohm |
 
 ## Filter oscillation during start-up
 
@@ -138,3 +174,27 @@ After the M7 change the cmfb bench gives a step overshoot of 9.2% at tt, 9.9% at
 A slower OUT loop (a sixth of the tail, unity gain 34 kHz to 53 kHz) with a timed preset (VCN1 and VCOUT switched onto VFREQ, and each first stage clamped at balance, for about 3 us after power-up) did not work. OUT was still 14.8 mV below the master's common mode at 15 us at ss_cold and 1.8 mV at tt, so the step was taken from an unsettled point (2.0%, 21.1% and 13.1% at ss_cold, tt and ff_hot). Copies of the hd3 deck at ss_cold show why: the filter oscillates until VQ nears lock (to about 8 us at ss_cold), the common mode of N1 and OUT moves by more than 100 mV meanwhile, and both loops wind up to their rails whatever VC was preset to. VCOUT then stood at 1.08 V at 4 us and had only come down to 0.73 V at 14 us. The preset switches also pulled VFREQ up from 0.385 V to about 0.46 V while they were closed. A faster N1 loop (Miller capacitor cut to 33 um a side, tried together with the changes above) lost phase margin instead (48 deg at ff_hot), because the first stage's mirror pole sits near 370 kHz.
 
 The loops are therefore unchanged. A preset needs to hold until the Q loop is near lock, or the OUT loop's sense must leave out the share of N1's excursion that S4 passes to OUT, so that the OUT loop need not be slowed.
+
+## Common-mode current of the offset DAC
+
+The first offset DAC (kriq_odac) mirrored its unit through plain diodes, and benches/blocks/qloop_otrim.sp (tt, schematic) measured 68 nA of net common-mode current at every code, 3.3 steps, with the NMOS side 11% above the PMOS side. The NMOS reference diode sits at 0.15 V of drain-source voltage against 0.32 V at the NMOS units, and DIBL gives the units the difference. Followers that held each reference at its units' drain voltage brought it to 8 nA, but they made the DAC far too slow to start (next entry) and left a 1.2 mV ripple on VQ in qloop_lock. The followers are gone, the NMOS reference now has 18 unit fingers for 16 fingers of current, and the PMOS copy that feeds it drops its drain by one Vsg. qloop_otrim then gives 11.7 nA (0.59 of a step). The ratio holds only as far as DIBL tracks over the corners, which is not yet checked.
+
+## Sign search ends within a step
+
+The DAC's half-step offset alone does not bring a sign search within half a step. The search always stops at the largest code whose residue is still negative, so the residue lies between minus one step and zero. In qloop_otrim (tt, schematic, 50 MHz timing) an offset of -6 nA ended at code 31 with -15.7 nA. One extra unit now pushes MN up by half a step while QEN is low, so every decision is taken at the code less half a step, and with QEN high its source and sink both land on MP and cancel. With the final DAC the same bench ends at code 25 with +7.9 nA for +137 nA, at code 32 with +3.7 nA for -6 nA, at code 52 with -4.0 nA for -411 nA and at code 2 with +4.0 nA for +590 nA.
+
+## Offset DAC unit over temperature
+
+A unit mirrored from IREF grows 1.54 times from -40 C to 85 C, while the master's offset current falls. Six mismatch samples of the master alone at tt gave offset currents that fell by 14% to 27% from -40 C to 85 C for the samples above 90 nA. The unit is therefore Vgs/R of a W/L 1/8 NMOS in deep weak inversion at 0.12 uA PTAT, held across an 875 kohm rppd by a two-transistor loop. qloop_otrim (schematic, tt process) gives a step of 0.92 times its -40 C value at 85 C, while the master's gm falls to 0.87 times, so the step referred to the master's input moves by 6.0% (198 uV to 210 uV).
+
+## Logic co-simulation runs once a session
+
+The first Q-over-mismatch bench was a single deck with a transient, an AC run and an operating point. Icarus can't restart within one ngspice session, so every analysis after the transient printed "mismatched XSPICE/co-simulator input counts" and the run was void, although its figures looked right. The bench is now a command (benches/kriq_qmis.py) that runs three decks with the same header and netlist, hence the same mismatch draw: the transient from EN, then the AC run and the residue's operating point, each with VQ, the loop controls and the code found held by 1 ohm sources.
+
+## Offset DAC start-up is slower than the search
+
+In a first 30-sample run of the qmis bench (tt, schematic), the search's residue had a sigma of 20.1 nA, from -55.5 nA to +52.0 nA, with 8 of 30 samples outside the 15 nA budget, while the block bench's search from a settled DAC ended within half a step. A power-up transient of kriq_odac alone (tt, schematic, PD_N rising at 100 ns) showed why: with the followers of the previous entry and L 8u units, the full-scale current reached 13.7 uA at 0.3 us and was still 1.2 uA at 2 us against 0.62 uA settled. Y starts high with M_c fully on, and the followers on Z and PN returned only with their 40 nA biases against several pF of gates. The first decisions are taken 32 cycles after EN, so they saw a DAC of the wrong scale. With plain diodes and L 4u units the same transient rises monotonically to 93% of full scale 1 us after PD_N and settles by 2 us. That is still longer than 32 cycles at 50 MHz (640 ns), but the first decision, at code 32, does not depend on the DAC's scale, and the second comes 1.5 us after EN at 50 MHz.
+
+## Q over mismatch after the offset trim
+
+The qmis bench (30 samples at tt, schematic, `signoff sim signoff/kriq.toml qmis --corner tt`, 7.6 minutes on 8 cores, about 80 s of CPU a sample) gives a gain at f0 of -2.89 dB mean and 0.79 dB sigma, from -4.19 dB to -1.32 dB, with one sample above -1.5 dB, so the q_mismatch row is missed. The first cut gave -3.39 dB mean and 0.90 dB sigma with 6 samples outside. The search's residue has a sigma of 9.8 nA, from -20.1 nA to +23.8 nA, with 4 samples beyond the 15 nA budget. A SAR search ends within half a step only if the DAC's binary weights are exact, and the L 4u units leave about 5 nA of sigma at the major transitions. Q no longer follows the master's offset (correlation 0.04 with the residue, 0.03 dB of sigma, and -0.24 with the code found). It follows the lock value of VQ with a correlation of -0.65 (0.14 dB/mV, VQ sigma 3.6 mV). VQ at lock is set by the master's own M7, M5 and M3 against the slaves', so the remaining spread is the slaves' mismatch against the master, which larger M5, M6, M7 and M3 must reduce.
