@@ -161,7 +161,7 @@ M7 is now 9u/6u. Its gate capacitance (0.25 pF a side against 0.03 pF) lets VQ, 
 
 At code 15 (ss_cold) HD3 is -50.1 dBc in the bench's window and -47.5 dBc settled, and at code 0 (ff_hot) -51.2 and -50.8 dBc (copies of the hd3 deck). The offset bench gives 1.87 mV sigma over 30 samples at tt, and the noise bench 168 uV at tt (157 uV before). VQ settles to 2 mV in 5.4 us at tt and 9.0 us at ss_cold from EN (hd3 deck, before the tone), against 5.3 us and 8.9 us before. The loop bench's reading of R2 (the real part of VQ's admittance at 20 MHz) now includes the path through the M7 gate capacitance to the outputs and gives 16.4 kohm at tt instead of the drawn 33.4 kohm, so that figure no longer measures R2.
 
-With the offset trim and the DAC cascode merged, the hd3 bench gives -57.4 dBc at tt, -52.5 dBc at ss_cold and -63.6 dBc at ff_hot, the acq bench a gain at f0 of -2.94 dB, -3.31 dB and -2.51 dB, and the system bench at tt 0.373 mW with VQ settled 13.05 us after EN (schematic).
+With the offset trim and the DAC cascode merged, the hd3 bench gives -57.4 dBc at tt, -52.5 dBc at ss_cold and -63.6 dBc at ff_hot, the acq bench a gain at f0 of -2.94 dB, -3.31 dB and -2.51 dB, and the system bench at tt 0.373 mW with VQ settled 13.05 us after EN (kriq_core from its extraction, the other blocks schematic).
 
 ## Offset of the correction amplifiers
 
