@@ -252,6 +252,26 @@ echo "gd_s = $&gd"
 """
 
 
+# R2 and C2q from the series branch behind VQ, which vhold drives at 100 kHz.
+# The M7 gates hang on VQ itself, so the admittance at VQ alone no longer
+# gives R2. The branch current is j w C2q v(VQC), and its real part gives C2q
+# once the shunt at VQ is taken as a capacitance.
+R2_LINES = """* R2 and C2q behind VQ
+ac lin 1 100k 100k
+let w = 2*pi*1e5
+let r_re = real(v({vqc})/v(vq))
+let r_im = imag(v({vqc})/v(vq))
+let in_re = real(-i(vhold)/v(vq))
+let in_im = imag(-i(vhold)/v(vq))
+let c2q = -in_re/(w*r_im)
+let r2 = -r_im/((r_re*r_re + r_im*r_im)*w*c2q)
+let c_vq = (in_im - w*c2q*r_re)/w
+echo "c2q_f = $&c2q"
+echo "r2_drawn_ohm = $&r2"
+echo "c_vq_f = $&c_vq"
+"""
+
+
 # Q loop at lock: v0, Gm, the master's dg/dVQ, C1q, C2q and R2
 def loop_deck(header_text, netlist):
     return f"""* KRIQ Q loop at lock
@@ -349,13 +369,7 @@ echo "g_slave_small_us = $&g_small"
 alter rforce = 1e15
 alter vforce ac = 0
 alter vhold ac = 1
-ac lin 1 10k 10k
-let c2q = -imag(i(vhold))/(2*pi*1e4)
-echo "c2q_f = $&c2q"
-ac lin 1 20meg 20meg
-let r2 = 1/real(-i(vhold))
-echo "r2_drawn_ohm = $&r2"
-.endc
+{R2_LINES.format(vqc="xdut.xqloop.vqc")}.endc
 .end
 """
 
@@ -387,7 +401,7 @@ def command_loop(args):
     netlist = need_env("SIGNOFF_NETLIST")
     header_text = header_at(need_env("SIGNOFF_HEADER"))
     names = ["vq_lock", "v0", "cm_loop_gain", "c1q_f", "gm_loop_s", "g_master_chord_us",
-             "gd_s", "k7_s_per_v", "g_slave_small_us", "c2q_f", "r2_drawn_ohm"]
+             "gd_s", "k7_s_per_v", "g_slave_small_us", "c2q_f", "r2_drawn_ohm", "c_vq_f"]
     figures = run_deck(loop_deck(header_text, netlist), "loop", names)
     loop = loop_figures(figures["k7_s_per_v"], figures["gm_loop_s"], figures["v0"], figures["c1q_f"],
                         figures["c2q_f"], figures["r2_drawn_ohm"], figures["gd_s"])
@@ -397,6 +411,7 @@ def command_loop(args):
     print(f"k7_ms_per_v = {figures['k7_s_per_v'] * 1e3:.4f}")
     print(f"c1q_pf = {figures['c1q_f'] * 1e12:.4f}")
     print(f"c2q_pf = {figures['c2q_f'] * 1e12:.4f}")
+    print(f"c_vq_pf = {figures['c_vq_f'] * 1e12:.4f}")
     print(f"g_master_chord_us = {figures['g_master_chord_us'] * 1e6:.3f}")
     print(f"gd_us = {figures['gd_s'] * 1e6:.3f}")
     print(f"g_slave_small_us = {figures['g_slave_small_us'] * 1e6:.3f}")

@@ -1,5 +1,5 @@
 * KRIQ Q-loop comparator
-.subckt kriq_cmp INP INN IBC CMP CMPB VDD VSS
+.subckt kriq_cmp INP INN IBC PD_N CMP CMPB VDD VSS
 
 * tail bias
 * 2u fingers at L 2u, W/L 4 keeps the tail's saturation voltage near 0.13 V for ss_cold headroom
@@ -24,6 +24,10 @@ xm4 OUT1 DA VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xm6 OUT2 OUT1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 * two of the diode's 2u fingers, 1 uA
 xm10 OUT2 IBC VDD VDD sg13_lv_pmos w=4u l=2u ng=2
+
+* power-down default
+* holds OUT2 high and CMP low while the tail is off, so the logic's input never floats at mid-supply
+xm12 OUT2 PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * output inverters
 * minimum length, drives the synchroniser and the Gm cell A enable

@@ -6,7 +6,7 @@
 xc1q MP MN cap_cmim w=25.8u l=25.8u
 
 * sign of the master output
-xcmp MP MN IBC CMP CMPB VDD VSS kriq_cmp
+xcmp MP MN IBC PD_N CMP CMPB VDD VSS kriq_cmp
 
 * rectifying transconductors
 xgma MP MN CMP IBGA VQ VDD VSS kriq_gmq

@@ -230,3 +230,31 @@ set v0s = {v0}
     figures = kriq_trim.parse_figures(result.stdout, ["gd_s"])
     print(f"v0 {v0}: gd {figures['gd_s'] * 1e6:.4f} uS")
     assert figures["gd_s"] == pytest.approx(17.5e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("r2, c2q, c_vq", [(33.4e3, 10e-12, 2.3e-12), (16.7e3, 20e-12, 0.5e-12)])
+def test_r2_lines_measure_known_branch(tmp_path, r2, c2q, c_vq):
+    # VQ carries a gate capacitance with 5 kohm of channel behind it, which
+    # the old 20 MHz admittance reading took for part of R2.
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    deck = tmp_path / "r2.sp"
+    deck.write_text(f"""r2 lines check
+vhold vqh 0 dc 0.6 ac 1
+rhold vqh vq 1
+cvq vq g {c_vq}
+rch g 0 5k
+r2 vq vqc {r2}
+c2q vqc 0 {c2q}
+.control
+set num_threads=1
+{kriq_trim.R2_LINES.format(vqc="vqc")}
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    figures = kriq_trim.parse_figures(result.stdout, ["c2q_f", "r2_drawn_ohm", "c_vq_f"])
+    print(f"R2 {figures['r2_drawn_ohm'] / 1e3:.3f} kohm, C2q {figures['c2q_f'] * 1e12:.3f} pF, "
+          f"C at VQ {figures['c_vq_f'] * 1e12:.3f} pF")
+    assert figures["r2_drawn_ohm"] == pytest.approx(r2, rel=0.01)
+    assert figures["c2q_f"] == pytest.approx(c2q, rel=0.01)
+    assert figures["c_vq_f"] == pytest.approx(c_vq, rel=0.05)

@@ -20,7 +20,7 @@ bdiff dd 0 v = v(d) + v(s)
 einp inp cm dd 0 0.5
 einn inn cm dd 0 -0.5
 
-xcmp inp inn ibc cmp cmpb vdd 0 kriq_cmp
+xcmp inp inn ibc vdd cmp cmpb vdd 0 kriq_cmp
 
 * synchroniser and Gm enable loads
 ccmp cmp 0 15f
@@ -30,7 +30,7 @@ ccmpb cmpb 0 10f
 vp2 inp2 0 0.33
 vn2 inn2 0 0.33
 ibc2 ibc2 0 2u
-xcmp2 inp2 inn2 ibc2 cmp2 cmpb2 vdd 0 kriq_cmp
+xcmp2 inp2 inn2 ibc2 vdd cmp2 cmpb2 vdd 0 kriq_cmp
 
 .control
 set num_threads=1

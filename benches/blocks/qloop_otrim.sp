@@ -53,7 +53,7 @@ vcmc cmc 0 0.32
 vdc dc 0 pwl(0 -25m 1u -25m 1.001u 0 1.2u 0 1.201u 25m 2.2u 25m 2.201u 0 2.4u 0 2.401u -25m)
 ecp cp cmc dc 0 0.5
 ecn cn cmc dc 0 -0.5
-xcmp cp cn ibc ccmp ccmpb vdd 0 kriq_cmp
+xcmp cp cn ibc vdd ccmp ccmpb vdd 0 kriq_cmp
 ccmp ccmp 0 15f
 ccmpb ccmpb 0 10f
 
