@@ -63,7 +63,7 @@ sim-gates: logic
 
 # Q-loop block benches at tt, plain ngspice decks with the kit's own start-up file
 blocks:
-	cd benches/blocks && for deck in qloop_cmp qloop_gmq qloop_lock qloop_otrim; do \
+	cd benches/blocks && for deck in qloop_cmp qloop_gmq qloop_lock qloop_otrim cmfb_offset; do \
 		SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b $$deck.sp || exit 1; \
 	done
 

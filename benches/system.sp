@@ -4,9 +4,9 @@
 .include cells/kriq_filter.spice
 .include cells/kriq_qloop.spice
 
-* supply, and the PTAT reference with its +10% step at 32 us
+* supply, and the PTAT reference with its +10% step at 36 us
 vdd vdd 0 {vdd}
-biref 0 iref i=10u*(temper+273.15)/300.15*(1+0.1*min(max((time-32u)/10n,0),1))
+biref 0 iref i=10u*(temper+273.15)/300.15*(1+0.1*min(max((time-36u)/10n,0),1))
 
 * untrimmed code 8
 rtrim3 trim3 vdd 1k
@@ -22,16 +22,16 @@ rrst rst_src rst_n 100
 ven en_src 0 pwl(0 0 50n 0 51n {vdd})
 ren en_src en 100
 
-* 1 MHz and 40 MHz at 50 mV peak differential each, on from 26 us to 31 us, once the correction loops have recovered from start-up
+* 1 MHz and 40 MHz at 50 mV peak differential each, on from 30 us to 35 us, once the correction loops have recovered from start-up
 * the second source of each pair starts a whole number of periods later and cancels the first
-vp1a sp p1 sin(0 25m 1meg 26u)
-vp1b p1 p2 sin(0 -25m 1meg 31u)
-vp2a p2 p3 sin(0 25m 40meg 26u)
-vp2b p3 vcm sin(0 -25m 40meg 31u)
-vn1a sn n1 sin(0 -25m 1meg 26u)
-vn1b n1 n2 sin(0 25m 1meg 31u)
-vn2a n2 n3 sin(0 -25m 40meg 26u)
-vn2b n3 vcm sin(0 25m 40meg 31u)
+vp1a sp p1 sin(0 25m 1meg 30u)
+vp1b p1 p2 sin(0 -25m 1meg 35u)
+vp2a p2 p3 sin(0 25m 40meg 30u)
+vp2b p3 vcm sin(0 -25m 40meg 35u)
+vn1a sn n1 sin(0 -25m 1meg 30u)
+vn1b n1 n2 sin(0 25m 1meg 35u)
+vn2a n2 n3 sin(0 -25m 40meg 30u)
+vn2b n3 vcm sin(0 25m 40meg 35u)
 rinp sp inp 500
 rinn sn inn 500
 
@@ -47,7 +47,7 @@ xdut inp inn outp outn vcm iref trim3 trim2 trim1 trim0 clk rst_n en ready vdd 0
 .control
 set num_threads=1
 save v(xdut.vq) v(inp) v(inn) v(outp) v(outn) i(vdd) v(xdut.kick) v(xdut.pd_n) v(xdut.otrim5) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0)
-tran 1n 42u 0 1n
+tran 1n 46u 0 1n
 
 * KICK from the logic, as a check that it acted
 meas tran kick_rise_us when v(xdut.kick)=0.6 rise=1

@@ -7,48 +7,52 @@ xpd_n PD PD_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpd_p PD PD_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * reference diode
-* 84 unit fingers of 1u/2u, so one finger carries IREF/84 (0.12 uA at 27 C), the DAC's unit
-xref IREF IREF VSS VSS sg13_lv_nmos w=84u l=2u ng=84
+* 83 unit fingers of 1u/2u, so one finger carries IREF/83 (0.12 uA at 27 C), the unit of the mirrors;
+* 83 rather than 84 centres the trim span between the untrimmed cutoffs at ss and ff
+xref IREF IREF VSS VSS sg13_lv_nmos w=83u l=2u ng=83
 * PD high parks the mirror gates at VSS, IREF then flows to VSS through the switch
 xref_off IREF PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * fixed part of I_f
-* 28 fingers, 56% of the centre current, the bottom of the trim span
-xdac_base SUM IREF VSS VSS sg13_lv_nmos w=28u l=2u ng=28
+* The DAC counts in half-width fingers of 0.5u/2u, about IREF/166 each, because the cutoff goes as
+* I_f to the power 0.64 and steps of one 1u finger were too coarse at the segment edges.
+* 64 half fingers, 63% of the centre current, the bottom of the trim span
+xdac_base SUM IREF VSS VSS sg13_lv_nmos w=32u l=2u ng=64
 
 * binary steps
-* 2, 4 and 9 fingers, 4.0% of the centre current a code at the bottom of the range
+* 4, 8 and 17 half fingers, 6% of the bottom current a code
 * every trim switch is 1u/0.13u, a few kohm on, against the Mohm of the finger groups
-xdac_b0 d_b0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
+xdac_b0 d_b0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=4
 xsw_b0 SUM TRIM0 d_b0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_b1 d_b1 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
+xdac_b1 d_b1 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=8
 xsw_b1 SUM TRIM1 d_b1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_b2 d_b2 IREF VSS VSS sg13_lv_nmos w=9u l=2u ng=9
+xdac_b2 d_b2 IREF VSS VSS sg13_lv_nmos w=8.5u l=2u ng=17
 xsw_b2 SUM TRIM2 d_b2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * MSB
-* 22 fingers, code 8 is the untrimmed centre at 50 fingers (6.0 uA at 27 C)
-xdac_b3 d_b3 IREF VSS VSS sg13_lv_nmos w=22u l=2u ng=22
+* 38 half fingers, code 8 is the untrimmed centre at 102 (6.1 uA at 27 C)
+xdac_b3 d_b3 IREF VSS VSS sg13_lv_nmos w=19u l=2u ng=38
 xsw_b3 SUM TRIM3 d_b3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * step boosts
-* fc goes as I_f to the power 0.46 here, so equal current steps would make the low
-* codes' steps too large and the high codes' too small. TRIM2 adds 1 and 2 fingers
-* to the steps of bits 0 and 1, and TRIM3 adds 2, 4 and 8 to bits 0 to 2, which keeps
-* every step between 2.7% and 4.5% of cutoff over a span of about -25% to +28%.
-xdac_c0 d_c0 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+* Equal current steps would make the low codes' cutoff steps too large and the high
+* codes' too small. The codes run in four segments of four (TRIM3 and TRIM2), and each
+* segment's step grows by one half finger: TRIM2 adds 1 and 2 to bits 0 and 1, TRIM3
+* adds 2 and 4, and both together add 9 to bit 2, so the current runs nearly
+* geometrically from 64 to 149 half fingers and every cutoff step stays near 3.5% to 4.5%.
+xdac_c0 d_c0 IREF VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
 xsc0_a s_c0 TRIM2 d_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsc0_b SUM TRIM0 s_c0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_c1 d_c1 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
+xdac_c1 d_c1 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=2
 xsc1_a s_c1 TRIM2 d_c1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsc1_b SUM TRIM1 s_c1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_e0 d_e0 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=2
+xdac_e0 d_e0 IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=2
 xse0_a s_e0 TRIM3 d_e0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xse0_b SUM TRIM0 s_e0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_e1 d_e1 IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=4
+xdac_e1 d_e1 IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=4
 xse1_a s_e1 TRIM3 d_e1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xse1_b SUM TRIM1 s_e1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdac_e2 d_e2 IREF VSS VSS sg13_lv_nmos w=8u l=2u ng=8
+xdac_e2 d_e2 IREF VSS VSS sg13_lv_nmos w=4.5u l=2u ng=9
 xse2_a s_e2 TRIM3 d_e2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xse2_b SUM TRIM2 s_e2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
