@@ -252,23 +252,30 @@ echo "gd_s = $&gd"
 """
 
 
-# R2 and C2q from the series branch behind VQ, which vhold drives at 100 kHz.
-# The M7 gates hang on VQ itself, so the admittance at VQ alone no longer
-# gives R2. The branch current is j w C2q v(VQC), and its real part gives C2q
-# once the shunt at VQ is taken as a capacitance.
+# R2 and C2q from the series branch behind VQ, which vhold drives at 30 kHz
+# and 300 kHz. The M7 gates hang on VQ itself, so the admittance at VQ alone
+# no longer gives R2. The divider VQC/VQ gives the branch's time constant, and
+# the branch current j w C2q v(VQC) gives C2q from how the real part of the
+# admittance grows between the two frequencies, which leaves out a constant
+# shunt conductance at VQ (the reference sink, the Gm cells' outputs).
 R2_LINES = """* R2 and C2q behind VQ
-ac lin 1 100k 100k
-let w = 2*pi*1e5
-let r_re = real(v({vqc})/v(vq))
-let r_im = imag(v({vqc})/v(vq))
-let in_re = real(-i(vhold)/v(vq))
-let in_im = imag(-i(vhold)/v(vq))
-let c2q = -in_re/(w*r_im)
-let r2 = -r_im/((r_re*r_re + r_im*r_im)*w*c2q)
-let c_vq = (in_im - w*c2q*r_re)/w
+ac dec 1 30k 300k
+let w = 2*pi*real(frequency)
+let r = v({vqc})/v(vq)
+let y = -i(vhold)/v(vq)
+let r_re = real(r)
+let r_im = imag(r)
+let y_re = real(y)
+let y_im = imag(y)
+let tau = -r_im[1]/((r_re[1]*r_re[1] + r_im[1]*r_im[1])*w[1])
+let c2q = (y_re[1] - y_re[0])/(w[0]*r_im[0] - w[1]*r_im[1])
+let r2 = tau/c2q
+let g_vq = y_re[0] + w[0]*c2q*r_im[0]
+let c_vq = (y_im[1] - w[1]*c2q*r_re[1])/w[1]
 echo "c2q_f = $&c2q"
 echo "r2_drawn_ohm = $&r2"
 echo "c_vq_f = $&c_vq"
+echo "g_vq_s = $&g_vq"
 """
 
 
@@ -366,7 +373,9 @@ let g_small = -i(vforce)/1m
 echo "g_slave_small_us = $&g_small"
 
 * C2q and R2 seen from VQ
-alter rforce = 1e15
+* The master stays forced to its lock point, so that the Q loop cannot feed
+* VQ back through the Gm cells at the test frequency.
+alter vforce dc = $v0s
 alter vforce ac = 0
 alter vhold ac = 1
 {R2_LINES.format(vqc="xdut.xqloop.vqc")}.endc

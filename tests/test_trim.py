@@ -235,7 +235,8 @@ set v0s = {v0}
 @pytest.mark.parametrize("r2, c2q, c_vq", [(33.4e3, 10e-12, 2.3e-12), (16.7e3, 20e-12, 0.5e-12)])
 def test_r2_lines_measure_known_branch(tmp_path, r2, c2q, c_vq):
     # VQ carries a gate capacitance with 5 kohm of channel behind it, which
-    # the old 20 MHz admittance reading took for part of R2.
+    # the old 20 MHz admittance reading took for part of R2, and a sink's
+    # 3.3 Mohm, which a one-frequency reading takes for part of C2q.
     assert shutil.which("ngspice"), "ngspice is not installed"
     deck = tmp_path / "r2.sp"
     deck.write_text(f"""r2 lines check
@@ -243,6 +244,7 @@ vhold vqh 0 dc 0.6 ac 1
 rhold vqh vq 1
 cvq vq g {c_vq}
 rch g 0 5k
+rsink vq 0 3.3meg
 r2 vq vqc {r2}
 c2q vqc 0 {c2q}
 .control
@@ -252,9 +254,12 @@ set num_threads=1
 .end
 """)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = kriq_trim.parse_figures(result.stdout, ["c2q_f", "r2_drawn_ohm", "c_vq_f"])
+    figures = kriq_trim.parse_figures(result.stdout, ["c2q_f", "r2_drawn_ohm", "c_vq_f", "g_vq_s"])
     print(f"R2 {figures['r2_drawn_ohm'] / 1e3:.3f} kohm, C2q {figures['c2q_f'] * 1e12:.3f} pF, "
           f"C at VQ {figures['c_vq_f'] * 1e12:.3f} pF")
-    assert figures["r2_drawn_ohm"] == pytest.approx(r2, rel=0.01)
-    assert figures["c2q_f"] == pytest.approx(c2q, rel=0.01)
+    # The gate path's real part grows with frequency, which the two-frequency
+    # reading leaves in at about 1%, so the bounds are 3%.
+    assert figures["r2_drawn_ohm"] == pytest.approx(r2, rel=0.03)
+    assert figures["c2q_f"] == pytest.approx(c2q, rel=0.03)
     assert figures["c_vq_f"] == pytest.approx(c_vq, rel=0.05)
+    assert figures["g_vq_s"] == pytest.approx(1 / 3.3e6, rel=0.2)

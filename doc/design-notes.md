@@ -200,3 +200,23 @@ In a first 30-sample run of the qmis bench (tt, schematic), the search's residue
 ## Q over mismatch after the offset trim
 
 The qmis bench (30 samples at tt, schematic, `signoff sim signoff/kriq.toml qmis --corner tt`, 7.6 minutes on 8 cores, about 80 s of CPU a sample) gives a gain at f0 of -2.89 dB mean and 0.79 dB sigma, from -4.19 dB to -1.32 dB, with one sample above -1.5 dB, so the q_mismatch row is missed. The first cut gave -3.39 dB mean and 0.90 dB sigma with 6 samples outside. The search's residue has a sigma of 9.8 nA, from -20.1 nA to +23.8 nA, with 4 samples beyond the 15 nA budget. A SAR search ends within half a step only if the DAC's binary weights are exact, and the L 4u units leave about 5 nA of sigma at the major transitions. Q no longer follows the master's offset (correlation 0.04 with the residue, 0.03 dB of sigma, and -0.24 with the code found). It follows the lock value of VQ with a correlation of -0.65 (0.14 dB/mV, VQ sigma 3.6 mV). VQ at lock is set by the master's own M7, M5 and M3 against the slaves', so the remaining spread is the slaves' mismatch against the master, which larger M5, M6, M7 and M3 must reduce.
+
+## Power measured before the correction loops had recovered
+
+With the offset search before KICK and the correction loops in place, the system bench at tt printed 0.457 mW against the 0.45 mW row (schematic). The supply current was still falling through the power window (16 us to 20 us), from 440 uA to 330 uA, and reached a steady 313 uA only after 21 us. During start-up the filter oscillates until VQ nears lock, the correction amplifiers are driven to their rails, and they recover slowly through their Miller capacitors. The bench's windows now follow the recovery: VQ must settle by 30 us, ripple and power are taken from 26 us to 30 us, the tones run from 30 us to 35 us and the reference steps at 36 us. The system bench at tt then gives 0.373 mW (schematic).
+
+## Comparator output floating while powered down
+
+The system bench at ss_cold stopped at its first operating point with "too many analog/event-driven solution alternations" at the comparator's logic input (schematic). While PD_N is low the comparator's tail and second stage carry no current, so OUT2 floated and CMP sat near half the supply, where the logic's input threshold is. A real inverter input there also draws crowbar current. A 0.5u/0.5u PMOS now holds OUT2 at VDD while PD_N is low, so CMP is low in power-down.
+
+## Trim steps at the segment edges
+
+After the common-mode loops, the larger M7 and the extracted core, the cutoff follows the DAC current to the power 0.64 rather than 0.46, and the dac bench gave steps of 5.4% to 5.5% at the segment edges (codes 3 to 4, 7 to 8 and 11 to 12) at every corner, against the 5% rule (schematic, extracted core). One 1u finger was too coarse a step there. The DAC now counts in half-width fingers (0.5u/2u), 64 of them fixed and steps of 4, 5, 6 and 7 half fingers in the four segments, which runs the current nearly geometrically from 64 to 149. The dac bench gives steps of 2.8% to 4.2% at tt, ss_cold and ff_hot. The untrimmed spread had grown as well (8.2 MHz at ss, 12.7 MHz at ff, code 8), and the span then covered ss with 2.99% to spare against the 3% rule, so the reference diode went from 84 to 83 fingers, which raises every mirror by 1.2% and leaves 3.75% at ss and 4.08% at ff (dac bench, schematic with the core extracted).
+
+## HD3 window inside the correction loops' recovery
+
+The hd3 bench's tone started at 14 us and was measured from 16 us to 18 us, while the OUT correction loop was still settling from start-up, which changed HD3 by about 1 dB. The tone now starts at 26 us and is measured from 28 us to 30 us.
+
+## R2 reading of the loop bench
+
+The loop bench read R2 as the real part of VQ's admittance at 20 MHz. With M7 at 9u/6u the six M7 gates put about 2 pF on VQ, with the channel's resistance behind it, and the reading fell to 16.4 kohm at tt against the drawn 33.4 kohm (schematic), and at ff_hot C2q came out negative. The bench now drives VQ at 100 kHz and reads R2 and C2q from the branch behind VQ (the voltage at VQC against VQ and the real part of the current), taking the rest of VQ's admittance as a capacitance, which it prints as c_vq_pf. tests/test_trim.py checks the lines in ngspice on an RC network with a gate-like shunt at VQ.
