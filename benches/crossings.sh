@@ -32,7 +32,8 @@ run_one() {
     fi
     log="build/crossings/$name.log"
     echo "crossings: start $name"
-    if signoff sim benches/crossings.toml "$bench" --corner "$corner" "${extra[@]}" > "$log" 2>&1; then
+    if signoff sim benches/crossings.toml "$bench" --corner "$corner" "${extra[@]}" \
+            --out "build/crossings/runs/$name" > "$log" 2>&1; then
         echo "crossings: done $name"
     else
         echo "crossings: FAILED $name (see $log)"

@@ -20,7 +20,7 @@ def main(source, target):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(time_us, vq, color="tab:blue")
     top.set_ylabel("VQ (V)")
-    top.set_title("KRIQ at tt, 1.2 V, 27 C (schematic): start-up and two-tone window", fontsize=10)
+    top.set_title("KRIQ at tt, 1.2 V, 27 C (core extracted): start-up and two-tone window", fontsize=10)
     top.grid(True, alpha=0.3)
     bottom.plot(time_us, vin * 1e3, color="tab:gray", linewidth=0.5, label="input, differential")
     bottom.plot(time_us, vout * 1e3, color="tab:red", linewidth=0.8, label="output, differential")

@@ -2,10 +2,13 @@ KRIQ design review
 ==================
 
 The plan was reviewed before design work by reading it against the specification, working
-concrete cases through it. A second reading of the plan added cases R2-1 to R2-3. Each row gives
-the failing case, its severity, the fix or the reason for none, and the test or run that covers
-it. "Schematic" figures come from the netlists in cells/ with estimated wire loads. A row marked
-*not run yet* has no result so far.
+concrete cases through it. A second reading of the plan added cases R2-1 to R2-3. The first cut
+was then reviewed by simulation and reading (R3-1 to R3-10), and the revised plan by reading
+(R4-1 to R4-5). Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Unless a row names another run, figures come from
+``signoff run signoff/kriq.toml`` on revision 0f0763e (2026-12-22), with kriq_core simulated
+from its extracted layout and the other blocks from their schematics with estimated wire loads.
+A row marked *not run yet* has no result so far.
 
 .. list-table::
    :header-rows: 1
@@ -21,53 +24,58 @@ it. "Schematic" figures come from the netlists in cells/ with estimated wire loa
        so N1 and OUT latch to opposite rails. Operating points hide it.
      - blocking
      - g5/gm1 = 0.73 (M5 at 8.8u against M1's 12u, same L and Vgs).
-     - The loop bench prints cm_loop_gain, measured from the input common mode to N1 and OUT:
-       0.410 at tt, 0.439 at ss_cold, 0.391 at ff_hot (schematic). The acq bench steps the input
-       common mode by 10 mV in a transient: N1 moves by -5.6 mV and OUT by +7.1 mV at tt and both
-       are settled within 3 us (cm_settle_err_mv below 0.1 mV at every corner).
+     - The loop bench prints cm_loop_gain, the passive loop's gain with the correction loops'
+       gates held: 0.415 at tt, 0.445 at ss_cold, 0.394 at ff_hot (revision 8a9257d). The cmfb
+       bench steps the input common mode by 10 mV in a transient with the correction loops
+       working (R3-1).
    * - DR-2
      - The cell's transconductance into a floating capacitor is gm1/2, so the first sizing put fc
        near 7 MHz at the untrimmed code.
      - blocking
      - M1 at about 13 uA a side with gm/Id near 13, capacitors sized from the measured fc.
-     - The trim bench prints fc at the untrimmed code 8 and the trimmed code: 9.96 MHz (code 8)
-       at tt, 9.13 MHz untrimmed and 10.16 MHz at code 11 at ss, 11.04 MHz untrimmed and
-       10.11 MHz at code 6 at ff (schematic, 27 C and 1.2 V). The trim_fc row is met at all three.
+     - The trim bench prints fc at the untrimmed code 8 and the trimmed code: 10.24 MHz
+       untrimmed and 9.87 MHz at code 7 at tt, 8.23 MHz and 10.08 MHz at code 14 at ss,
+       12.73 MHz and 9.96 MHz at code 1 at ff (27 C and 1.2 V). The trim_fc row is met at all
+       three.
    * - DR-3
      - All four slaves add to the output offset, so 2 mV a cell gives 4 mV.
      - serious
      - M1/M2 24 um2, M5/M6 17.6 um2, M3/M4 16 um2.
-     - The offset row (30 fixed-seed samples at tt): sigma 3.16 mV against 4 mV (schematic).
+     - The offset row (30 fixed-seed samples at tt): sigma 2.82 mV against 4 mV.
    * - DR-4
      - The master's offset moves the lock point to g = gm·Vos/v0, copied to every slave, with a sign
        that follows the lock polarity. No row without mismatch sees it.
      - serious
-     - None yet. The master is the slaves' cell at the slaves' channel length (see R2-1).
-     - A first look: the acq bench at tt on a copy of kriq_core with a 1.5 mV source in series
-       with the master's INP moved the gain at f0 from -3.18 dB to -3.53 dB, and with -1.5 mV to
-       -2.80 dB (schematic). Q over the 30 mismatch samples in both lock polarities is *not run yet*
-       and comes with the corner closure, and the case stays open in signoff/pending.
+     - A 6-bit offset trim on the master (kriq_odac, with the AZ switch in kriq_qstart), searched by
+       the logic with the comparator before KICK (see R3-2).
+     - The project row q_mismatch (qmis bench, 30 samples at tt, whole macro from EN through the
+       search): -3.17 dB to -2.64 dB, sigma 0.150 dB, residue sigma 9.3 nA. Q in both lock
+       polarities is *not run yet* and stays in signoff/pending (offset_trim_records).
    * - DR-5
      - The loop nulls the master's chord conductance over ±v0, while the slaves work at small
        signal, so the slaves are left negative and Q rises.
      - blocking
      - v0 near 50 mV, and C2/C1 set below 2 so that Q is Butterworth at the lock point.
      - The loop bench prints the master's chord and a slave's small-signal conductance at lock:
-       0 uS and -4.7 uS at tt, 0 uS and -7.2 uS at ss_cold, 0 uS and -3.1 uS at ff_hot
-       (schematic). The q_gain row is met at all three corners (-3.18, -2.61, -3.29 dB).
+       0 uS and -13.6 uS at tt, 0 uS and -16.4 uS at ss_cold, 0 uS and -11.4 uS at ff_hot
+       (revision 8a9257d). C1 and C2 are sized for that residue, and the q_gain row is met at all
+       three corners (-2.92, -3.36, -2.45 dB).
    * - DR-6
      - A linear DAC cannot give both ±26% and 3.3% steps where fc goes as I^0.5 to I^0.62.
      - serious
-     - Binary DAC whose lower bits' steps grow when TRIM2 and TRIM3 are set (four segments).
-     - ``make dac-curve`` prints fc at all 16 codes at tt: 7.25 MHz to 12.79 MHz, -27.2% and +28.4%
-       of the untrimmed 9.96 MHz, steps 3.2% to 4.6% (schematic, recorded in README). The
-       trim_fc row is met at tt, ss_cold and ff_hot (codes 8, 11 and 6).
+     - A DAC in half-width fingers whose lower bits' steps grow when TRIM2 and TRIM3 are set (four
+       segments), so the current runs nearly geometrically from code 0 to code 15.
+     - Project rows on the dac bench at each process corner (27 C, 1.2 V): monotonic, every step
+       2.80% to 4.16%, and 10 MHz inside the curve with 23.4%, 3.75% and 4.08% to spare at tt, ss
+       and ff. At tt the curve runs from 7.60 MHz to 12.75 MHz (-25.7% and +24.6% of the
+       untrimmed 10.24 MHz).
    * - DR-7
      - READY at 552 cycles after EN is only 11 us at 50 MHz, before the loop settles.
      - serious
      - READY 1536 cycles after KICK (30.7 us at 50 MHz).
-     - ``make ctrl-counts`` runs the RTL in Icarus at 10 MHz and 50 MHz and checks the counts.
-       The full self-checking bench is not built yet.
+     - ``make ctrl-counts`` runs the RTL in Icarus at 10 MHz and 50 MHz and checks the counts, the
+       search and the clears (127 checks at each clock). The self-checking bench around the model
+       is not built yet (signoff/pending). The whole-macro run at 50 MHz is *not run yet*.
    * - DR-8
      - The whole-IP transient with about 1,000 logic transistors overruns the CI budget.
      - serious
@@ -77,36 +85,34 @@ it. "Schematic" figures come from the netlists in cells/ with estimated wire loa
    * - DR-9
      - The slaves' Q follows their own common mode, which the master does not see.
      - serious
-     - None yet. The recorded shift exceeds the plan's 0.5 dB threshold, so a common-mode feedback
-       at N1 and OUT referenced to VCM is required, with a stability row of its own.
-     - The acq bench prints Q at an input common mode of VCM ± 10 mV: -5.07 dB and -1.51 dB at tt
-       against -3.18 dB, -5.72 and +0.02 dB at ss_cold, -4.60 and -2.10 dB at ff_hot (schematic).
-       The hd3 bench prints the output common-mode shift from 100 mV of signal: -0.88 mV at tt,
-       -1.24 mV at ss_cold, -0.43 mV at ff_hot. Still open, listed in signoff/pending.
+     - Common-mode correction loops at N1 and OUT, referenced to the master's common mode (R3-1).
+     - The cmfb bench prints the shift of Q at VCM ± 10 mV: 0.035 dB at tt, 0.050 dB at ss_cold,
+       0.031 dB at ff_hot (project row cm_q_shift, at most 0.5 dB). The hd3 bench prints the
+       output common-mode shift that 100 mV of signal causes.
    * - DR-10
      - At ss_cold the trim picks a high code, which raises VCM and the VQ that an NMOS M7 needs.
      - minor
      - NMOS M7 kept after the headroom run.
-     - ``make headroom`` (schematic): at ss_cold with code 15 VQ locks at 0.804 V, 0.176 V below
-       the integrator's ceiling, and at ff_hot with code 0 at 0.502 V. The numbers are in the
-       design notes.
+     - ``make headroom`` on the first cut: at ss_cold with code 15 VQ locked at 0.804 V, 0.176 V
+       below the integrator's ceiling (design notes). With the present M7 (9u/6u) the crossings
+       record gives VQ at lock at codes 0 and 15 (doc/crossings.md); ``make headroom`` was not
+       rerun.
    * - R2-1
      - Neither chopping the master (its gate capacitance recharged at the clock acts as a
        conductance of 4·f·Cp) nor a longer master channel (a threshold shift between master and
        slaves) reduces the master's offset without moving Q.
      - serious
-     - Neither option is built. The master keeps the slaves' channel length. An offset null at the
-       master's idle inputs before KICK, with the residue budgeted, is the remaining fix.
-     - *Not run yet*, open with DR-4 in signoff/pending.
+     - Neither is used. The master's offset current is nulled before KICK by the offset trim
+       (R3-2), with the master at the slaves' channel length.
+     - As DR-4.
    * - R2-2
      - With I_0 = 10·I_lsb and the centre at code 6, code 0 gives only about -21% of cutoff, so a
        chip whose untrimmed cutoff is 13.5 MHz can't be trimmed to 10 MHz.
      - serious
-     - I_0 = 21 of 42 fingers at the centre code 8, and steps that grow with TRIM2 and TRIM3, so the
-       span reaches ±26% with every step between 2% and 5%.
-     - ``make dac-curve`` at tt: -27.2% and +28.4%, steps 3.2% to 4.6% (schematic). The untrimmed
-       cutoff is 9.13 MHz at ss and 11.04 MHz at ff, inside the span with 3% to spare. The span
-       check at the other corners is not a row yet and stays in signoff/pending.
+     - 64 of 102 half fingers fixed at the centre code 8, and steps that grow with TRIM2 and
+       TRIM3 (DR-6).
+     - As DR-6. The untrimmed spread is 8.23 MHz at ss to 12.73 MHz at ff, and the dac_span_margin
+       row holds it with 3.75% to spare at ss and 4.08% at ff.
    * - R2-3
      - VQ settling had no error band, so a 1% band passes while Q is out of its limits.
      - serious
@@ -114,3 +120,118 @@ it. "Schematic" figures come from the netlists in cells/ with estimated wire loa
        and the final mean is checked to be steady over its window.
      - benches/kriq_measure.py computes vq_settle_us and rec_us this way, and tests/test_measure.py
        tests it with known settling curves. The settle and stability rows use it.
+   * - R3-1
+     - At VCM + 10 mV the gain at f0 was -5.07 dB at tt and -5.73 dB at ss_cold, and at VCM - 10 mV
+       +0.02 dB at ss_cold: N1 and OUT follow the input common mode, and the slaves' M7 and M5 with
+       them.
+     - blocking
+     - kriq_cmfb: 1.2 Mohm sense pairs on N1, OUT and the master, two-stage PMOS-input amplifiers
+       referenced to the master's sensed common mode, driving the fourth PMOS finger of each slave
+       (M8, M9). The master and the replica carry the same fingers on VFREQ.
+     - Project rows on the cmfb bench at every corner. cm_q_shift: 0.035, 0.050, 0.031 dB (met).
+       cm_phase_margin: 85.9, 90.6, 80.7 deg (met). cm_step: 7.8%, 0.2%, 18.6% against 10%, missed
+       at ff_hot after three recorded attempts (design notes) and listed in signoff/pending.
+   * - R3-2
+     - Over 30 mismatch samples the gain at f0 was -3.39 dB mean and 0.90 dB sigma, with 6 of 30
+       outside the row, mostly from the master's offset current (165 nA sigma).
+     - blocking
+     - The offset trim and search (R4-3 to R4-5). The correction loops also hold every slave at the
+       master's common mode, which removed most of the slaves' share, so M5, M6, M7 and M3 were
+       not enlarged for matching.
+     - Project row q_mismatch (qmis bench): all 30 samples inside, -3.17 dB to -2.64 dB, sigma
+       0.150 dB. The search's residue and code are printed for every sample.
+   * - R3-3
+     - A 30 ns low on EN dropped PD_N but not the registers, so READY stayed high while VQ fell and
+       samples relocked at the opposite polarity.
+     - serious
+     - RST_N & EN is the asynchronous clear of every register of kriq_ctrl.
+     - ``make ctrl-counts``: EN held low for 0.4 and 0.3 of a clock period at READY and in the
+       search clears every output and the code, and the sequence restarts, at 10 MHz and 50 MHz
+       (also on the gate-level netlist with ``make ctrl-counts-gate``).
+   * - R3-4
+     - Drift was 11.92% against 12%, 5.1% of it from supply, because the trim DAC's drains sat on
+       VFREQ.
+     - serious
+     - An NMOS cascode between the DAC's summing node and the VFREQ diode.
+     - The drift row at tt: 3.31% worst (85 C, 1.08 V). The design note is corrected.
+   * - R3-5
+     - The loop equation left out the master's conductance at lock, so the recorded loop Q of 0.55
+       was really 0.29.
+     - moderate
+     - The loop bench measures gd and uses s² + (gd/C1q + a·R2)·s + a/C2q.
+     - Loop bench (revision 8a9257d): gd 8.3, 12.7 and 5.5 uS, loop Q with the drawn R2 0.33, 0.24
+       and 0.43, R2 for a loop Q of 1/2 12.4 kohm, none (gd alone overdamps), 23.8 kohm at tt,
+       ss_cold and ff_hot. R2 and C2q are read from the branch behind VQ at two frequencies, with
+       known-answer tests in tests/test_trim.py.
+   * - R3-6
+     - Five slips in the trim and drift code passed every test, and thirteen tests skipped without
+       PDK_ROOT.
+     - serious
+     - Known-answer tests through a stand-in ngspice that answers as an ideal biquad (cutoff
+       10.00 MHz, gain at f0 -3.01 dB); a test that can't run fails.
+     - tests/test_trim_commands.py, and tests/test_slips.py, which applies each of the five slips
+       in tests/slips/ to a copy and shows that known-answer tests fail there.
+   * - R3-7
+     - kriq_cmp, kriq_gmq, kriq_bias and kriq_qstart had no wire loads on their internal nets.
+     - moderate
+     - Estimated loads on every internal net of the four cells, and of kriq_cmfb and kriq_odac.
+     - The netlists in cells/. The comparator's delay at 25 mV of overdrive stays at 33 ns to
+       78 ns over the corners (benches/blocks/qloop_cmp.sp).
+   * - R3-8
+     - ``make sim`` stopped at its plot on a machine without matplotlib.
+     - moderate
+     - requirements.txt, installed by ``make sim``, ``make test`` and CI.
+     - The closing CI run on a clean clone (doc/runtimes.md). A machine without the packages at
+       all was *not tried*.
+   * - R3-9
+     - HD3 was -40.8 dBc at ss_cold against -40 dBc, and fell to -35.6 dBc once the correction
+       loops held N1 at the master's common mode.
+     - moderate
+     - The common-mode ripple at 2 MHz on N1, which modulates the M7 of the N1 cells, was found to
+       be the dominant term (runs in the design notes). M7 at 9u/6u puts enough gate capacitance
+       on VQ, behind R2, that VQ follows the ripple and cancels the term.
+     - The hd3 row: -57.2, -64.9 and -66.8 dBc, measured after the correction loops have
+       recovered. The -50 dBc stretch row is met at every corner.
+   * - R3-10
+     - Every bench ran at the untrimmed code, while a trimmed part runs near code 14 at ss and
+       code 1 at ff.
+     - moderate
+     - Q, HD3, power and settling at codes 0 and 15 at ss_cold and ff_hot, outside CI.
+     - ``make crossings``, recorded in doc/crossings.md.
+   * - R4-1
+     - A correction source idling at zero can only add current, so half of all parts could not be
+       corrected.
+     - blocking
+     - The correction finger idles at a quarter of the side current, taken out of M3.
+     - cm_q_shift holds for both signs of ± 10 mV at every corner (R3-1).
+   * - R4-2
+     - Q follows the correction loops' reference at about 0.35 dB/mV, so their offset and their
+       reference matter.
+     - serious
+     - The loops are referenced to the master's sensed common mode, with large input pairs.
+     - The cmfb bench puts N1 and OUT within 0.4 mV of the master's common mode at every corner.
+       The amplifiers' own offset is 0.37 mV and 0.44 mV sigma against the 0.3 mV aim
+       (benches/blocks/cmfb_offset.sp), which is listed in signoff/pending, while q_mismatch, which
+       includes them, is met.
+   * - R4-3
+     - A bit decided 8 cycles after AZ opens reads a stale comparator at 50 MHz.
+     - serious
+     - Each bit is decided 16 cycles after AZ opens; the comparator is 48 ns at 25 mV.
+     - ``make ctrl-counts`` at 50 MHz with a comparator model that shows the opposite decision for
+       185 ns after AZ opens: every search ends within half a step. benches/blocks/qloop_otrim.sp
+       searches four known offsets on transistors with 50 MHz timing. A whole-macro search at
+       50 MHz is *not run yet*.
+   * - R4-4
+     - The Q budget did not close.
+     - serious
+     - Half-step search residue, equal sense pairs on every node and the master.
+     - q_mismatch sigma 0.150 dB, within the 0.45 dB that the budget gives mismatch. Residues: 2 of
+       30 exceed the 15 nA budget (signoff/pending), at about 0.03 dB of Q.
+   * - R4-5
+     - A trim code held from -40 C would leave about 0.6 dB of Q at 85 C with a PTAT DAC unit.
+     - serious
+     - The DAC's unit is the Vgs of a weak-inversion NMOS over an rppd, which falls with
+       temperature as the master's offset current does.
+     - benches/blocks/qloop_otrim.sp: referred to the master's input, the step moves 6.0% from
+       -40 C to 85 C, against 54% for a PTAT unit. The held-code record on the whole macro is
+       *not run yet* (signoff/pending).

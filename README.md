@@ -2,7 +2,7 @@
 
 KRIQ is a hard macro for IHP SG13G2: a second-order Butterworth gm-C lowpass with a 10 MHz cutoff, used as the anti-alias filter ahead of an image sensor's column ADC. Four balanced transconductors of the Schechtman type form a two-integrator loop. Their Q is held by charged-capacitor output-conductance tuning (de Queiroz, "Automatic adjustment of the output impedance of a balanced transconductor using a charged capacitor", sections II and III), and their cutoff is set by a 4-bit production trim. The macro runs from one 1.08 V to 1.32 V supply from -40 C to 85 C.
 
-A master transconductor with zero input has C1q across its outputs. A comparator senses the polarity of C1q and enables one of two Gm cells, whose output less a reference current is integrated on R2 and C2q into VQ. VQ drives the triode device M7 of all six transconductors, so the loop holds the master's output conductance, and with it the slaves', at zero. A replica transconductor sets the common mode VCM. The control logic powers the macro up, kicks C1q to a known polarity and raises READY once the loop has had its settling time.
+A master transconductor with zero input has C1q across its outputs. A comparator senses the polarity of C1q and enables one of two Gm cells, whose output less a reference current is integrated on R2 and C2q into VQ. VQ drives the triode device M7 of all six transconductors, so the loop holds the master's output conductance, and with it the slaves', at zero. Before the loop starts, the control logic searches a 6-bit offset trim of the master with the comparator, so that the master's own mismatch does not set the lock point. Two common-mode correction loops hold N1 and OUT at the master's common mode, so that Q does not follow the input common mode. A replica transconductor sets the common mode VCM. The control logic powers the macro up, runs the offset search, kicks C1q to a known polarity, releases the loop and raises READY once the loop has had its settling time.
 
 ```
 IREF ──► kriq_bias ◄── TRIM[3:0], PD_N
@@ -10,57 +10,75 @@ IREF ──► kriq_bias ◄── TRIM[3:0], PD_N
            ▼                     ▼
 INP/INN ─► S1 ─► N1 ─► S4 ─► OUTP/OUTN ─► ADC (0.5 pF a side)
             ▲    │ S3           │
-            └──── S2 ◄──────────┘           kriq_core: S1 to S4, master, replica, dummies
-VCM ◄── replica                             kriq_filter: kriq_core, C1, C2
+            └──── S2 ◄──────────┘           kriq_core: S1 to S4, master, replica, dummies (drawn)
+N1, OUT, MP/MN ─► kriq_cmfb ─► VCN1, VCOUT ─► correction fingers of S1 to S3 and S4
+VCM ◄── replica                             kriq_filter: kriq_core, kriq_cmfb, C1, C2
 VCM ──► master ─► C1q ─► kriq_cmp ─► CMP ─► kriq_ctrl
-                   └──► kriq_gmq A/B ─► R2, C2q ─► VQ ─► M7 of all six
-CLK, RST_N, EN ─► kriq_ctrl ─► PD_N, KICK (kriq_qstart), READY
+          ▲        └──► kriq_gmq A/B ─► R2, C2q ─► VQ ─► M7 of all six
+          └── kriq_odac (6 bits), AZ switch ◄── OTRIM[5:0], AZ
+CLK, RST_N, EN ─► kriq_ctrl ─► PD_N, AZ, OTRIM, QEN, KICK (kriq_qstart), READY
 ```
 
 ## Results
 
-Every figure below comes from the schematic (cells/ with estimated wire loads, before layout), with the logic running in Icarus through d_cosim. Each was made by `signoff run signoff/kriq.toml` in a run of .ci/run on a clean clone of revision 291881f on 2026-12-21, whose netlists are those of this revision (later commits changed comments and documents only); the bench is named in the table. The DAC curve and the untrimmed cutoffs come from `make dac-curve` and the trim bench of the same netlists. Rows that are not yet met or not yet built are listed in signoff/pending.
+Every figure below comes from `signoff run signoff/kriq.toml` on revision 0f0763e on 2026-12-22 (the R2 row from the loop bench of revision 8a9257d), with kriq_core simulated from its extracted layout and every other block from its schematic with estimated wire loads, and with the logic running in Icarus through d_cosim. The closing CI run on a clean clone is named in doc/runtimes.md. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. Rows that are not yet met or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -3.18 dB | -2.60 dB | -3.29 dB | acq |
-| Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.96 MHz (code 8) | 10.16 MHz (code 11) | 10.11 MHz (code 6) | trim |
-| Drift from the trimmed cutoff | 12% | 11.92% (worst of four) | | | drift at tt |
-| VQ settling after EN | 30 us | 5.2 us | 8.8 us | 3.35 us | system |
-| VQ ripple, 18 us to 20 us | 5 mV pp | 0.018 uV | 0.032 uV | 0.068 uV | system |
-| Input-referred offset, sigma of 30 samples | 4 mV | 3.16 mV | | | offset at tt |
-| HD3, 100 mV peak differential at 1 MHz | -40 dBc | -45.1 dBc | -40.8 dBc | -48.1 dBc | hd3 |
-| Power at tt | 0.45 mW | 0.375 mW | | | system |
-| Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.4 dB | 24.8 dB | 22.4 dB | system |
-| VQ settling after a +10% reference step | 30 us | 0.55 us | 0.60 us | 0.35 us | system |
-| R2 for a loop Q of 1/2 (recorded) | none | 36.5 kohm | 35.2 kohm | 38.8 kohm | loop |
-| HD3 stretch | -50 dBc | -45.1 dBc | -40.8 dBc | -48.1 dBc | hd3 |
-| Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 157 uV | 136 uV | 179 uV | noise |
+| Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -2.92 dB | -3.36 dB | -2.45 dB | acq |
+| Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.87 MHz (code 7) | 10.08 MHz (code 14) | 9.96 MHz (code 1) | trim |
+| Drift from the trimmed cutoff | 12% | 3.31% (worst of four, 85 C and 1.08 V) | | | drift at tt |
+| VQ settling after EN | 30 us | 12.9 us | 19.9 us | 12.2 us | system |
+| VQ ripple, 26 us to 30 us | 5 mV pp | 0.002 mV | 0.73 mV | 0.0005 mV | system |
+| Input-referred offset, sigma of 30 samples | 4 mV | 2.82 mV | | | offset at tt |
+| HD3, 100 mV peak differential at 1 MHz | -40 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 |
+| Power at tt | 0.45 mW | 0.402 mW (*thin*) | | | system |
+| Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.3 dB (*thin* against 20 dB) | 27.0 dB | 21.1 dB | system |
+| VQ settling after a +10% reference step | 30 us | 0.80 us | 0.95 us | 0.45 us | system |
+| R2 for a loop Q of 1/2 (recorded) | none | 12.4 kohm | 0 (gd alone overdamps) | 23.8 kohm | loop |
+| HD3 stretch | -50 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 |
+| Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 159 uV | 133 uV | 184 uV | noise |
+| Q over 30 mismatch samples from EN through the search (project row) | -4.5 dB to -1.5 dB | -3.17 dB to -2.64 dB, sigma 0.150 dB | | | qmis at tt |
+| Q shift at VCM ± 10 mV (project row) | 0.5 dB | 0.035 dB | 0.050 dB | 0.031 dB | cmfb |
+| Overshoot of a 10 mV common-mode step (project row) | 10% | 7.8% | 0.2% | 18.6% (missed, pending) | cmfb |
+| Phase margin of the correction loops (project row) | 60 deg | 85.9 deg | 90.6 deg | 80.7 deg | cmfb |
+| Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac |
+| 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac |
+
+The drawn core alone, with its bias, VQ and the correction loops' gates set by servos in benches/core_acq.sp, gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml`, revision 0f0763e), with zero DRC errors and an LVS match.
 
 ![Start-up and two-tone window at tt](doc/system_tt.png)
 
-The plot is drawn by benches/plot_system.py from the system bench at tt of that CI run. VQ rises from EN, dips when KICK sets C1q's polarity at 1.7 us, and locks about 5 us after EN. The output oscillates until VQ nears lock, and then carries the two tones from 20 us to 25 us and the +10% reference step at 26 us.
+The plot is drawn by benches/plot_system.py from the system bench at tt of the run above. The offset search runs from 1.7 us to 7.75 us with VQ held at its preset, KICK and QEN follow at 7.75 us, and VQ locks about 13 us after EN. The output oscillates until VQ nears lock. The correction loops recover from start-up by about 22 us, the two tones run from 30 us to 35 us, and the +10% reference step comes at 36 us.
 
-R2 as drawn measures 33.4 kohm at tt, which gives a loop Q of 0.55 (loop bench). The loop locks to a steady VQ with no limit cycle, so the ripple is numerical. Untrimmed, the cutoff is 9.96 MHz at tt, 9.13 MHz at ss and 11.04 MHz at ff (trim bench, code 8).
+The loop locks to a steady VQ. At ss_cold VQ still moves by under 1 mV in the ripple window while the correction loops finish their recovery. The loop bench measures a loop Q of 0.33 at tt with the drawn R2 (34.7 kohm), from the full characteristic equation with the master's conductance at lock, and at ss_cold that conductance alone overdamps the loop. Untrimmed (code 8), the cutoff is 10.24 MHz at tt, 8.23 MHz at ss and 12.73 MHz at ff (trim bench).
 
-The trim DAC's curve at tt (`make dac-curve`, schematic) runs from 7.25 MHz at code 0 to 12.79 MHz at code 15, -27.2% and +28.4% of the untrimmed 9.96 MHz, with every step between 3.2% and 4.6%:
+The offset search found codes 16 to 49 over the 30 samples, and left a residue of 9.3 nA sigma (qmis bench). The DAC's curve runs from 7.60 MHz at code 0 to 12.75 MHz at code 15 at tt (dac bench):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fc (MHz) | 7.25 | 7.57 | 7.86 | 8.15 | 8.41 | 8.81 | 9.18 | 9.53 | 9.96 | 10.39 | 10.79 | 11.18 | 11.54 | 11.98 | 12.40 | 12.79 |
+| fc (MHz) | 7.60 | 7.90 | 8.19 | 8.48 | 8.82 | 9.16 | 9.48 | 9.80 | 10.17 | 10.53 | 10.87 | 11.22 | 11.66 | 12.03 | 12.40 | 12.75 |
+
+## Layout
+
+![kriq_core as drawn by layout/kriq_core.py](doc/kriq_core_layout.png)
+
+layout/kriq_core.py draws kriq_core with the kit's PCells: eight columns, a dummy column at each end, then S1, S3, the master, the replica, S2 and S4, so that the master and the replica sit in the middle. Each column stacks the input pair and the cross-coupled pair, each interdigitated A B B A in one PCell, M7, and two rows of PMOS fingers in which M3, M4 and the correction fingers M8 and M9 are placed diagonally. Vertical Metal3 lines carry each column's nets down to Metal2 tracks, one for each port of the core. The core is 88.6 um by 53.8 um. `make layout` writes build/gds/kriq_core.gds, and no GDS is committed.
 
 ## Using it
 
-You need the sign-off command `signoff`, which the project's checks run on, with ngspice 45, Yosys with read_slang, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows that stand in signoff/pending.
+You need the sign-off command `signoff`, which the project's checks run on, with ngspice 45, Yosys with read_slang, Icarus Verilog 13, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `make sim` and `make test` install the Python packages that they import from requirements.txt, and nothing else is needed beyond these tools. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows that stand in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make sim` | The main job: the whole macro at tt with its logic, from EN through the two-tone window and the reference step. It prints the figures and writes build/plots/system_tt.png (start-up and filtered output). It needs matplotlib. |
-| `make test` | The tests: the measurement and trim-search code, the logic netlist generator, and the logic's counts at 10 MHz and 50 MHz in Icarus. |
-| `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner (about 6 minutes on 8 cores). |
+| `make sim` | The main job: the whole macro at tt with its logic, from EN through the offset search, the two-tone window and the reference step. It prints the figures and writes build/plots/system_tt.png. |
+| `make test` | The tests: the measurement, trim, loop, correction-loop and mismatch code, the logic netlist generator, and the logic's counts and offset search at 10 MHz and 50 MHz in Icarus. |
+| `make layout` | Draws the core into build/gds/kriq_core.gds. |
+| `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner with the core extracted (about 23 minutes on 8 cores). CI also runs signoff/kriq_core.toml. |
 | `make dac-curve`, `make headroom` | Records: the cutoff at all 16 codes at tt, and the transconductor's headroom at codes 0 and 15. |
-| `make blocks` | The Q-loop block benches at tt: comparator offset and delay, Gm cell linearity and output resistance, and the loop locking with stand-in bias currents. |
-| `make sim-gates` | The system bench with the logic as its 994 transistors, outside CI (hours a corner). |
+| `make blocks` | The Q-loop and correction-loop block benches at tt: comparator, Gm cell, loop lock, offset DAC and search timing, correction amplifier offset. |
+| `make crossings` | The shortest benches at the crossings of the ranges and at codes 0 and 15, outside CI (doc/crossings.md). |
+| `make sim-gates` | The system bench with the logic as its transistors, outside CI (hours a corner). |
 
 ## Pins
 
@@ -73,16 +91,17 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | IREF | input | 10 uA PTAT at 27 C, sunk by the macro |
 | TRIM3 to TRIM0 | input | static trim code, untrimmed centre at code 8 |
 | CLK | input | 10 MHz to 50 MHz |
-| RST_N, EN | input | asynchronous reset, enable (EN low powers the macro down) |
+| RST_N, EN | input | asynchronous reset, enable (EN low powers the macro down and clears the logic at once) |
 | READY | output | the Q loop has had its settling time (1536 cycles after KICK) |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: kriq_ota, kriq_core, kriq_cmp, kriq_gmq, kriq_qstart, kriq_bias, and the levels kriq_filter, kriq_qloop, kriq_analog, kriq_top; kriq_ctrl_cosim is the logic's co-simulation view |
+| cells/ | one block a file: kriq_ota, kriq_core, kriq_cmfb, kriq_cmp, kriq_gmq, kriq_qstart, kriq_odac, kriq_bias, and the levels kriq_filter, kriq_qloop, kriq_analog, kriq_top; kriq_ctrl_cosim is the logic's co-simulation view |
 | rtl/ | kriq_ctrl.sv, its Yosys script and the netlist generator ys2spice.py |
-| benches/ | the sign-off benches, their fixture and measurement scripts, and block benches in benches/blocks |
-| signoff/ | kriq.toml, the specification table kriq.limits.toml (an equal copy, never edited), pending |
-| tests/ | tests of the project's own scripts, the logic's count run, planted faults |
-| doc/ | design notes, the design review table, run times |
+| layout/ | kriq_core.py, the core's layout script, and snapshot.py, which draws its PNG |
+| benches/ | the sign-off benches, their fixture and measurement scripts, the crossings runner, and block benches in benches/blocks |
+| signoff/ | kriq.toml and kriq_core.toml, the specification tables kriq.limits.toml and kriq_core.limits.toml (equal copies, never edited), pending |
+| tests/ | tests of the project's own scripts, the logic's count run, planted faults and slips |
+| doc/ | design notes, the design review table, the crossings record, run times, plots |

@@ -1,18 +1,21 @@
 # KRIQ run times
 
-Wall-clock times of one `signoff sim signoff/kriq.toml BENCH --corner CORNER` each, on this machine's 8 cores with other runs beside them, so a lone run is a little faster. Every ngspice run uses one thread.
+Wall-clock times of each bench at each corner inside `signoff run signoff/kriq.toml` on revision 0f0763e (2026-12-22), on this machine's 8 cores with the rest of the run beside them, taken from the first and last files of each run folder. Every ngspice run uses one thread. The core is simulated from its extracted layout.
 
 | Bench | tt | ss_cold | ff_hot | What runs |
 |---|---|---|---|---|
-| system | 307 s | 261 s | 247 s | 36 us transient of the whole macro, logic in Icarus through d_cosim, 1 ns steps |
-| acq | 38 s | 46 s | 36 s | 20 us transient, three AC runs with VQ held |
-| hd3 | 40 s | 45 s | 40 s | 18 us transient with the 1 MHz tone |
-| noise | 36 s | 33 s | 34 s | 16 us transient and .noise with VQ held |
-| loop | 40 s | 43 s | 36 s | 16 us transient, operating points and AC runs at lock |
-| trim | 140 s to 160 s a corner | | | four or five codes, a 16 us transient and an AC run each |
-| drift | 244 s for its four points | | | a trim at 27 C and 1.2 V and the point itself, four points in parallel |
-| offset | 168 s for 30 samples | | | 17 us transient a sample, samples in parallel |
+| system | 298 s | 368 s | 350 s | 46 us transient of the whole macro from EN, logic in Icarus through d_cosim, 1 ns steps |
+| qmis | 143 s to 276 s a sample | | | the whole macro from EN through the search and KICK, then AC and an operating point, 30 samples at tt in parallel |
+| acq | 45 s | 48 s | 45 s | 20 us transient, three AC runs with VQ and the master held |
+| hd3 | 67 s | 73 s | 71 s | 30 us transient, the 1 MHz tone from 26 us |
+| noise | 34 s | 35 s | 37 s | 16 us transient and .noise with VQ held |
+| loop | 38 s | 45 s | 36 s | 16 us transient, operating points and AC runs at lock |
+| cmfb | 218 s | 227 s | 229 s | common-mode step transient, Q at VCM and ± 10 mV, both loops' gains |
+| trim | 142 s | 148 s | 137 s | four codes, a 16 us transient and an AC run each |
+| dac | 325 s | 316 s | 320 s | all 16 codes, four at a time |
+| drift | 168 s to 179 s a point | | | a trim at 27 C and 1.2 V and the point itself, four points in parallel |
+| offset | 24 s to 34 s a sample | | | 17 us transient a sample, 30 samples in parallel |
 
-With the logic as its 994 transistors, the system bench at tt reached 2.4 us of simulated time in 11 minutes of CPU and then stopped on "timestep too small", which is why the logic runs in Icarus.
+The spec check of that run took 1307 s and the planted fault (swapped C1 and C2, q_gain at every corner) 50 s. `signoff run signoff/kriq_core.toml` takes about 30 s: DRC 13 s, LVS and extraction 2 s, the core's acq bench at three corners 5 s and the layout fault 4 s.
 
-The whole of .ci/run on a clean clone with an empty HOME took 371 s on this machine's 8 cores: 7 s to install, 2 s to build the logic, 6 s for `make test`, 319 s for the spec check of `signoff run` (every bench at every corner and the 30 offset samples, run in parallel by signoff) and 35 s for the planted fault. .ci/run prints its own total as "CI time" in its last lines.
+With the first cut's logic as its 994 transistors, the system bench at tt reached 2.4 us of simulated time in 11 minutes of CPU and then stopped on "timestep too small", which is why the logic runs in Icarus. The logic now has 1960 transistors.
