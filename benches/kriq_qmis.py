@@ -2,11 +2,12 @@
 # KRIQ Q over mismatch after the offset search
 import argparse
 import math
-import os
 import pathlib
-import re
 import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from kriq_trim import BenchError, need_env, parse_figures  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 LEVELS = ["cells/kriq_top.spice", "cells/kriq_analog.spice", "cells/kriq_filter.spice",
@@ -15,40 +16,6 @@ CIRCUIT = "benches/qmis_circuit.spice"
 LOGIC = "build/logic/kriq_ctrl_cosim.vvp"
 TRIM_BITS = 6
 PASSBAND_HZ = 100e3
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def need_env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def parse_figures(output, names):
-    """Figures echoed as 'name = value'; every name must be there and finite."""
-    error = re.search(r"^\s*Error.*$", output, flags=re.M | re.I)
-    if error:
-        raise BenchError(f"ngspice: {error.group(0).strip()}")
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"unparsed figure line: {line.strip()}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError("no value for " + ", ".join(missing))
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-    return found
 
 
 def code_of(bit_voltages, vdd):
