@@ -8,11 +8,20 @@
 vdd vdd 0 {vdd}
 biref 0 iref i=10u*(temper+273.15)/300.15*(1+0.1*min(max((time-36u)/10n,0),1))
 
-* untrimmed code 8
-rtrim3 trim3 vdd 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+* trim code pins, untrimmed centre unless a run sets code
+.param code=8
+.param bit3={floor(code/8)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+vtrim3 trim3_src 0 dc {vdd*bit3}
+vtrim2 trim2_src 0 dc {vdd*bit2}
+vtrim1 trim1_src 0 dc {vdd*bit1}
+vtrim0 trim0_src 0 dc {vdd*bit0}
+rtrim3 trim3_src trim3 1k
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
 
 * 20 MHz clock, reset released at 20 ns, enable at 50 ns
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
