@@ -94,9 +94,9 @@ A row marked *not run yet* has no result so far.
      - minor
      - NMOS M7 kept after the headroom run.
      - ``make headroom`` on the first cut: at ss_cold with code 15 VQ locked at 0.804 V, 0.176 V
-       below the integrator's ceiling (design notes). With the present M7 (9u/6u) the crossings
-       record gives VQ at lock at codes 0 and 15 (doc/crossings.md); ``make headroom`` was not
-       rerun.
+       below the integrator's ceiling (design notes). With the present M7 (9u/6u) VQ locks at
+       0.755 V at ss_cold with code 15, 0.225 V below it, and at 0.530 V at ff_hot with code 0
+       (acq bench in doc/crossings.md); ``make headroom`` was not rerun.
    * - R2-1
      - Neither chopping the master (its gate capacitance recharged at the clock acts as a
        conductance of 4·f·Cp) nor a longer master channel (a threshold shift between master and
@@ -197,7 +197,9 @@ A row marked *not run yet* has no result so far.
        code 1 at ff.
      - moderate
      - Q, HD3, power and settling at codes 0 and 15 at ss_cold and ff_hot, outside CI.
-     - ``make crossings``, recorded in doc/crossings.md.
+     - ``make crossings`` (doc/crossings.md): at codes 0 and 15 at ss_cold and ff_hot the gain at
+       f0 is -3.53 dB to -2.36 dB, HD3 -42.3 dBc at worst (ss_cold, code 0), settling 10.9 us to
+       20.95 us, and power up to 0.948 mW at ff_hot with code 15.
    * - R4-1
      - A correction source idling at zero can only add current, so half of all parts could not be
        corrected.
