@@ -6,7 +6,7 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks layout crossings clean
+.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks layout crossings offset-records clean
 
 # Icarus build of the logic for d_cosim, which needs a timescale
 logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
@@ -56,6 +56,10 @@ headroom:
 # Shortest benches at the crossings of the ranges and at codes 0 and 15, outside CI
 crossings: logic layout
 	benches/crossings.sh
+
+# Offset trim records: both lock polarities, a 50 MHz search and the code held across temperature, outside CI
+offset-records: logic layout
+	$(PYTHON) benches/records/offset_trim.py all
 
 # Whole macro with the logic as transistors, outside CI (hours a corner)
 sim-gates: logic

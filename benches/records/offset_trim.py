@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+# KRIQ offset trim records
+import argparse
+import concurrent.futures
+import importlib.util
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import threading
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+OUT = ROOT / "build" / "records"
+PATCH = ROOT / "tests" / "records" / "kick_on_mp.patch"
+CONFIG = "signoff/kriq.toml"
+
+_spec = importlib.util.spec_from_file_location("kriq_qmis", ROOT / "benches" / "kriq_qmis.py")
+qmis = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(qmis)
+BenchError = qmis.BenchError
+
+TRIM_CODES = 64
+DAC_ZERO_CODE = 31.5
+Q_WINDOW_DB = (-4.5, -1.5)
+CLOCK_LINE = "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)"
+FAST_CLOCK_LINE = "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 9n 20n)"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+DECK_LOCK = threading.Lock()
+
+
+# Figures
+
+def mean_sigma(values):
+    """Mean and sample standard deviation (n - 1)."""
+    values = list(values)
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} values are too few for a sigma")
+    for value in values:
+        if not math.isfinite(value):
+            raise BenchError("a value is not finite")
+    mean = sum(values) / len(values)
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return mean, math.sqrt(variance)
+
+
+def worst_in_window(values, window=Q_WINDOW_DB):
+    """The value with the least margin to either edge of the window, and that margin."""
+    low, high = window
+    if not values:
+        raise BenchError("no values")
+    worst = min(values, key=lambda value: min(value - low, high - value))
+    return worst, min(worst - low, high - worst)
+
+
+def per_sample_differences(first, second):
+    """second minus first for each sample; both must hold the same samples."""
+    if set(first) != set(second):
+        raise BenchError("the two runs hold different samples: "
+                         f"{sorted(set(first) ^ set(second))}")
+    return {sample: second[sample] - first[sample] for sample in sorted(first)}
+
+
+def largest_magnitude(differences):
+    """The difference of largest magnitude, with its sign, and its sample."""
+    if not differences:
+        raise BenchError("no differences")
+    sample = max(differences, key=lambda key: abs(differences[key]))
+    return sample, differences[sample]
+
+
+def dac_step(current_code0, current_code63):
+    """Mean step of the master's net output current per code, from the two end codes."""
+    step = (current_code63 - current_code0) / (TRIM_CODES - 1)
+    if not step > 0:
+        raise BenchError(f"the DAC step is {step:.3e} A, not positive")
+    return step
+
+
+def implied_code(offset_into_mp, step):
+    """Code that cancels a current injected into MP with an ideal DAC of this step."""
+    if not step > 0:
+        raise BenchError("the DAC step must be positive")
+    return DAC_ZERO_CODE - offset_into_mp / step
+
+
+# Run folders and decks
+
+def read_figures(text, names):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed figure line: {line.strip()}")
+            if not math.isfinite(found[match.group(1)]):
+                raise BenchError(f"{match.group(1)} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("no value for " + ", ".join(missing))
+    return found
+
+
+def sample_figures(run_folder, name="q_gain_db"):
+    """One figure of every sample that a signoff sim of qmis left, by sample number."""
+    folders = sorted((run_folder / "spec" / "qmis").glob("tt_sample_*"))
+    if not folders:
+        raise BenchError(f"no samples under {run_folder}")
+    figures = {}
+    for folder in folders:
+        sample = int(folder.name.rsplit("_", 1)[1])
+        log = folder / "command.log"
+        if not log.is_file():
+            raise BenchError(f"{log} is missing")
+        figures[sample] = read_figures(log.read_text(), [name, "otrim_code", "residue_na"])
+    return figures
+
+
+def header_text(seed, temperature, mismatch=True, vdd=1.2):
+    corner = "_mismatch" if mismatch else ""
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    if not models.is_dir():
+        raise BenchError(f"{models} is missing")
+    lines = [f"* tt seed {seed} at {temperature} C",
+             f".lib {models}/cornerMOSlv.lib mos_tt{corner}",
+             f".lib {models}/cornerMOShv.lib mos_tt{corner}",
+             f".lib {models}/cornerRES.lib res_typ{corner}",
+             f".lib {models}/cornerCAP.lib cap_typ{corner}",
+             f".lib {models}/cornerHBT.lib hbt_typ{corner}",
+             f".lib {models}/cornerDIO.lib dio_tt",
+             f".include {models}/sg13g2_bondpad.lib",
+             f".option seed={seed} reltol=1e-4 method=gear",
+             f".temp {temperature}",
+             f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def circuit_text(fast_clock=False, offset_into_mp=None):
+    text = (ROOT / "benches" / "qmis_circuit.spice").read_text()
+    if fast_clock:
+        if CLOCK_LINE not in text:
+            raise BenchError("the qmis circuit's clock line has changed")
+        text = text.replace(CLOCK_LINE, FAST_CLOCK_LINE)
+    if offset_into_mp is not None:
+        text += f"\n* known offset current into MP, returned from MN\n" \
+                f"ioffset xdut.xanalog.mn xdut.xanalog.mp dc {offset_into_mp:.6e}\n"
+    return text
+
+
+def forced_code(code, vdd):
+    """Control lines that hold the DAC's code through the transient, while the logic still runs."""
+    lines = []
+    for bit in range(qmis.TRIM_BITS):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"alter vhold{bit} dc = {level:g}")
+        lines.append(f"alter rhold{bit} = 1")
+    return "\n".join(lines) + "\n"
+
+
+class Point:
+    """One operating point of the macro: a header, a circuit and a run folder."""
+
+    def __init__(self, folder, header, netlist, circuit, vdd=1.2):
+        self.folder = folder
+        self.vdd = vdd
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(header)
+        (folder / "circuit.spice").write_text(circuit)
+        self.header = folder / "header.spice"
+        self.netlist = netlist
+
+    def deck(self, control):
+        # qmis.deck reads the circuit's path from a module global shared by the threads
+        with DECK_LOCK:
+            qmis.CIRCUIT = str(self.folder / "circuit.spice")
+            return qmis.deck(self.header, self.netlist, control)
+
+    def settle(self, code=None):
+        control = (forced_code(code, self.vdd) if code is not None else "") + qmis.SETTLE
+        output = qmis.run(self.folder, "settle", self.deck(control))
+        settled = qmis.parse_figures(output, qmis.SETTLE_NAMES)
+        found = qmis.code_of([settled[f"otrim{bit}"] for bit in range(qmis.TRIM_BITS - 1, -1, -1)],
+                             self.vdd)
+        if code is not None and found != code:
+            raise BenchError(f"code {code} was forced but {found} was read")
+        settled["code"] = found
+        return settled
+
+    def held_control(self, settled, code):
+        return f"""{qmis.hold(code, settled['vq_lock'], self.vdd)}
+alter rforce = 1
+alter vforce dc = {settled['v0']:.6f}
+"""
+
+    def gain(self, settled, code):
+        control = self.held_control(settled, code) + """save all
+ac dec 100 10k 100meg
+let h = v(outp)-v(outn)
+let h_re = real(h)
+let h_im = imag(h)
+set wr_singlescale
+wrdata qmis_ac.txt h_re h_im
+"""
+        qmis.run(self.folder, "ac", self.deck(control))
+        return qmis.gain_at_f0_db(qmis.read_response(self.folder / "qmis_ac.txt"))
+
+    def residue(self, settled, code, name="residue"):
+        control = f"""{qmis.hold(code, settled['vq_lock'], self.vdd)}
+alter rforce = 1
+op
+let residue = i(vforce)
+echo "residue_a = $&residue"
+"""
+        output = qmis.run(self.folder, name, self.deck(control))
+        return qmis.parse_figures(output, ["residue_a"])["residue_a"]
+
+
+def spice_init():
+    """ngspice start-up file with the kit's models, one thread a run."""
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    folder = OUT / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for model in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]:
+        if not (osdi / f"{model}.osdi").is_file():
+            raise BenchError(f"{osdi / model}.osdi is missing")
+        lines.append(f"osdi {osdi / model}.osdi")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
+def need_netlist():
+    netlist = OUT / "qmis_mn" / "spec" / "qmis" / "tt_sample_1" / "cells.spice"
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing, run the polarity record first")
+    return netlist
+
+
+# Record 1: both lock polarities
+
+def polarity_runs(samples, jobs):
+    copy = OUT / "kick_mp"
+    if copy.exists():
+        shutil.rmtree(copy)
+    copy.mkdir(parents=True)
+    subprocess.run(["rsync", "-a", "--exclude", ".git", "--exclude", "build", f"{ROOT}/", f"{copy}/"],
+                   check=True)
+    (copy / "build").mkdir()
+    for folder in ["logic", "gds"]:
+        shutil.copytree(ROOT / "build" / folder, copy / "build" / folder)
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
+
+    commands = [(ROOT, OUT / "qmis_mn"), (copy, copy / "build" / "records" / "qmis_mp")]
+    processes = []
+    for root, out in commands:
+        print(f"starting qmis in {root.name}, {samples} samples", flush=True)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        log = open(out.parent / f"{out.name}.log", "w")
+        processes.append(subprocess.Popen(
+            ["signoff", "sim", CONFIG, "qmis", "--corner", "tt", "--samples", str(samples),
+             "-j", str(jobs), "--out", str(out)], cwd=root, stdout=log, stderr=subprocess.STDOUT))
+    for process in processes:
+        process.wait()
+    return [out for _, out in commands]
+
+
+def polarity_table(kick_mn, kick_mp):
+    mn = sample_figures(kick_mn)
+    mp = sample_figures(kick_mp)
+    q_mn = {sample: figures["q_gain_db"] for sample, figures in mn.items()}
+    q_mp = {sample: figures["q_gain_db"] for sample, figures in mp.items()}
+    differences = per_sample_differences(q_mn, q_mp)
+    lines = ["| Sample | Code, kick on MN | Code, kick on MP | Q on MN (dB) | Q on MP (dB) | MP minus MN (dB) |",
+             "|---|---|---|---|---|---|"]
+    for sample in differences:
+        lines.append(f"| {sample} | {mn[sample]['otrim_code']:.0f} | {mp[sample]['otrim_code']:.0f} "
+                     f"| {q_mn[sample]:.3f} | {q_mp[sample]:.3f} | {differences[sample]:+.3f} |")
+    lines.append("")
+    lines.append("| Polarity | Mean (dB) | Sigma (dB) | Worst (dB) | Margin to -4.5 dB to -1.5 dB |")
+    lines.append("|---|---|---|---|---|")
+    for name, values in [("kick on MN (product)", q_mn), ("kick on MP", q_mp)]:
+        mean, sigma = mean_sigma(values.values())
+        worst, margin = worst_in_window(list(values.values()))
+        lines.append(f"| {name} | {mean:.3f} | {sigma:.3f} | {worst:.3f} | {margin:.3f} dB |")
+    mean, sigma = mean_sigma(differences.values())
+    sample, largest = largest_magnitude(differences)
+    lines.append("")
+    lines.append(f"MP minus MN: mean {mean:+.3f} dB, sigma {sigma:.3f} dB, "
+                 f"largest {largest:+.3f} dB (sample {sample}).")
+    return "\n".join(lines)
+
+
+# Record 2: whole-macro search at 50 MHz with a known offset
+
+def clock_point(offset):
+    netlist = need_netlist()
+    folder = OUT / "clock50" / f"offset_{offset * 1e9:+.0f}nA"
+    point = Point(folder, header_text(1, 27, mismatch=False), netlist,
+                  circuit_text(fast_clock=True, offset_into_mp=offset))
+    print(f"50 MHz search with {offset * 1e9:+.0f} nA into MP", flush=True)
+    settled = point.settle()
+    code = settled["code"]
+    residue = point.residue(settled, code)
+    current0 = point.residue(settled, 0, "code0")
+    current63 = point.residue(settled, TRIM_CODES - 1, "code63")
+    step = dac_step(current0, current63)
+    return {"offset": offset, "code": code, "residue": residue, "step": step,
+            "implied": implied_code(offset, step), "kick_us": settled["kick_s"] * 1e6}
+
+
+def clock_table(results):
+    lines = ["| Offset into MP (nA) | KICK (us) | DAC step (nA) | Implied code | Code found | Found minus implied | Residue (nA) | Residue (steps) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        lines.append(f"| {result['offset'] * 1e9:+.0f} | {result['kick_us']:.3f} | {result['step'] * 1e9:.2f} "
+                     f"| {result['implied']:.2f} | {result['code']} "
+                     f"| {result['code'] - result['implied']:+.2f} | {result['residue'] * 1e9:+.2f} "
+                     f"| {result['residue'] / result['step']:+.2f} |")
+    return "\n".join(lines)
+
+
+# Record 3: code from one temperature held at the other
+
+def temperature_seed(seed, temperatures):
+    netlist = need_netlist()
+    own = {}
+    for temperature in temperatures:
+        folder = OUT / "temperature" / f"seed{seed}" / f"own_{temperature}"
+        point = Point(folder, header_text(seed, temperature), netlist, circuit_text())
+        print(f"seed {seed}: search at {temperature} C", flush=True)
+        settled = point.settle()
+        own[temperature] = {"code": settled["code"], "q": point.gain(settled, settled["code"]),
+                            "residue": point.residue(settled, settled["code"])}
+    held = {}
+    for search, measure in [temperatures, temperatures[::-1]]:
+        code = own[search]["code"]
+        if code == own[measure]["code"]:
+            held[(search, measure)] = own[measure]["q"]
+            continue
+        folder = OUT / "temperature" / f"seed{seed}" / f"code_{search}_at_{measure}"
+        point = Point(folder, header_text(seed, measure), netlist, circuit_text())
+        print(f"seed {seed}: code {code} from {search} C held at {measure} C", flush=True)
+        settled = point.settle(code)
+        held[(search, measure)] = point.gain(settled, code)
+    return seed, own, held
+
+
+def temperature_shifts(own, held, temperatures):
+    """Q with the other temperature's code less Q with the own code, at each temperature."""
+    cold, hot = temperatures
+    return {hot: held[(cold, hot)] - own[hot]["q"], cold: held[(hot, cold)] - own[cold]["q"]}
+
+
+def temperature_table(results, temperatures):
+    cold, hot = temperatures
+    lines = [f"| Seed | Code at {cold} C | Code at {hot} C | Q at {hot} C, own code (dB) | Q at {hot} C, {cold} C code (dB) | Shift (dB) "
+             f"| Q at {cold} C, own code (dB) | Q at {cold} C, {hot} C code (dB) | Shift (dB) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    shifts = []
+    for seed, own, held in sorted(results):
+        shift = temperature_shifts(own, held, temperatures)
+        shift_hot, shift_cold = shift[hot], shift[cold]
+        shifts += [shift_hot, shift_cold]
+        lines.append(f"| {seed} | {own[cold]['code']} | {own[hot]['code']} | {own[hot]['q']:.3f} "
+                     f"| {held[(cold, hot)]:.3f} | {shift_hot:+.3f} | {own[cold]['q']:.3f} "
+                     f"| {held[(hot, cold)]:.3f} | {shift_cold:+.3f} |")
+    sample = max(range(len(shifts)), key=lambda index: abs(shifts[index]))
+    lines.append("")
+    lines.append(f"Largest shift {shifts[sample]:+.3f} dB against the 0.3 dB aim.")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="KRIQ offset trim records, outside CI")
+    parser.add_argument("record", choices=["polarity", "polarity-table", "clock", "temperature", "all"])
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--seeds", type=int, default=5)
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args(argv)
+    OUT.mkdir(parents=True, exist_ok=True)
+    try:
+        spice_init()
+        if args.record in ("polarity", "all"):
+            polarity_runs(args.samples, max(1, args.jobs // 2))
+        if args.record in ("polarity", "polarity-table", "all"):
+            table = polarity_table(OUT / "qmis_mn", OUT / "kick_mp" / "build" / "records" / "qmis_mp")
+            (OUT / "polarity.md").write_text(table + "\n")
+            print(table, flush=True)
+        if args.record in ("clock", "all"):
+            with concurrent.futures.ThreadPoolExecutor(min(2, args.jobs)) as pool:
+                results = list(pool.map(clock_point, [137e-9, -411e-9]))
+            table = clock_table(results)
+            (OUT / "clock50.md").write_text(table + "\n")
+            print(table, flush=True)
+        if args.record in ("temperature", "all"):
+            temperatures = (-40, 85)
+            with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+                results = list(pool.map(lambda seed: temperature_seed(seed, temperatures),
+                                        range(1, args.seeds + 1)))
+            table = temperature_table(results, temperatures)
+            (OUT / "temperature.md").write_text(table + "\n")
+            print(table, flush=True)
+    except (BenchError, OSError, ValueError, subprocess.CalledProcessError,
+            subprocess.TimeoutExpired) as error:
+        print(f"offset_trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

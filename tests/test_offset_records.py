@@ -1,0 +1,182 @@
+# KRIQ offset trim record tests
+
+import importlib.util
+import math
+import pathlib
+import re
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "records" / "offset_trim.py"
+spec = importlib.util.spec_from_file_location("offset_trim", SCRIPT)
+records = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(records)
+BenchError = records.BenchError
+
+
+# mean and sigma
+def test_mean_and_sample_sigma():
+    print("mean and sigma of 1, 2, 3, 4")
+    mean, sigma = records.mean_sigma([1.0, 2.0, 3.0, 4.0])
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx(math.sqrt(5 / 3))
+
+
+def test_sigma_of_negative_values():
+    mean, sigma = records.mean_sigma([-3.2, -2.8])
+    assert mean == pytest.approx(-3.0)
+    assert sigma == pytest.approx(0.4 / math.sqrt(2))
+
+
+@pytest.mark.parametrize("values", [[], [-3.0], [-3.0, float("nan")]])
+def test_sigma_needs_two_finite_values(values):
+    with pytest.raises(BenchError):
+        records.mean_sigma(values)
+
+
+# worst against the window
+@pytest.mark.parametrize("values", [[-2.0, -4.2, -3.0], [-3.0, -4.2, -2.0]])
+def test_worst_near_the_lower_edge(values):
+    print(f"worst of {values}")
+    worst, margin = records.worst_in_window(values)
+    assert worst == -4.2
+    assert margin == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("values", [[-1.6, -4.0], [-4.0, -1.6]])
+def test_worst_near_the_upper_edge(values):
+    worst, margin = records.worst_in_window(values)
+    assert worst == -1.6
+    assert margin == pytest.approx(0.1)
+
+
+def test_worst_outside_the_window_has_negative_margin():
+    worst, margin = records.worst_in_window([-3.0, -1.3])
+    assert worst == -1.3
+    assert margin == pytest.approx(-0.2)
+
+
+def test_worst_needs_values():
+    with pytest.raises(BenchError):
+        records.worst_in_window([])
+
+
+# per-sample differences between polarities
+def test_differences_are_second_minus_first():
+    print("MP minus MN per sample")
+    differences = records.per_sample_differences({1: -3.0, 2: -2.5}, {1: -2.8, 2: -2.9})
+    assert differences[1] == pytest.approx(0.2)
+    assert differences[2] == pytest.approx(-0.4)
+
+
+def test_differences_need_the_same_samples():
+    with pytest.raises(BenchError):
+        records.per_sample_differences({1: -3.0, 2: -2.5}, {1: -2.8, 3: -2.9})
+
+
+@pytest.mark.parametrize("differences", [{1: 0.2, 2: -0.4, 3: 0.3}, {3: 0.3, 2: -0.4, 1: 0.2}])
+def test_largest_difference_keeps_its_sign(differences):
+    assert records.largest_magnitude(differences) == (2, -0.4)
+
+
+# DAC step and the code it implies
+def test_step_from_the_end_codes():
+    print("step from -630 nA at code 0 to +630 nA at code 63")
+    assert records.dac_step(-630e-9, 630e-9) == pytest.approx(20e-9)
+
+
+def test_step_of_a_reversed_dac_fails():
+    with pytest.raises(BenchError):
+        records.dac_step(630e-9, -630e-9)
+
+
+@pytest.mark.parametrize("offset, code", [(137e-9, 24.65), (-411e-9, 52.05), (0.0, 31.5)])
+def test_implied_code(offset, code):
+    print(f"{offset * 1e9:+.0f} nA at 20 nA a step")
+    assert records.implied_code(offset, 20e-9) == pytest.approx(code)
+
+
+# temperature shift
+def test_shift_is_held_less_own():
+    own = {-40: {"q": -3.0}, 85: {"q": -2.9}}
+    held = {(-40, 85): -2.7, (85, -40): -3.2}
+    shifts = records.temperature_shifts(own, held, (-40, 85))
+    assert shifts[85] == pytest.approx(0.2)
+    assert shifts[-40] == pytest.approx(-0.2)
+
+
+# figures from logs
+def test_figures_from_sample_logs(tmp_path):
+    for sample, gain in [(1, -3.1), (2, -2.7)]:
+        folder = tmp_path / "spec" / "qmis" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"search: code 30\nkick_us = 7.75\notrim_code = {29 + sample}\n"
+            f"residue_na = -4.0\nq_gain_db = {gain}\n")
+    figures = records.sample_figures(tmp_path)
+    assert figures[1]["q_gain_db"] == -3.1
+    assert figures[2]["otrim_code"] == 31
+
+
+def test_missing_figure_fails():
+    with pytest.raises(BenchError):
+        records.read_figures("otrim_code = 30\n", ["otrim_code", "q_gain_db"])
+
+
+@pytest.mark.parametrize("text", ["q_gain_db = abc\n", "q_gain_db = nan\n"])
+def test_garbled_figure_fails(text):
+    with pytest.raises(BenchError):
+        records.read_figures(text, ["q_gain_db"])
+
+
+def test_no_samples_fails(tmp_path):
+    with pytest.raises(BenchError):
+        records.sample_figures(tmp_path)
+
+
+# decks
+def test_header_with_and_without_mismatch():
+    header = records.header_text(3, -40)
+    assert "mos_tt_mismatch" in header
+    assert "seed=3 " in header
+    assert ".temp -40" in header.splitlines()
+    plain = records.header_text(1, 27, mismatch=False)
+    assert "mismatch" not in plain.replace("* tt", "")
+    assert re.search(r"cornerMOSlv\.lib mos_tt$", plain, flags=re.M)
+
+
+def test_fast_clock_and_offset_direction():
+    text = records.circuit_text(fast_clock=True, offset_into_mp=137e-9)
+    clock = re.search(r"^vclk clk_src 0 pulse\(0 \{vdd\} 0 1n 1n (\S+) (\S+)\)", text, flags=re.M)
+    assert clock.groups() == ("9n", "20n")
+    # a current source drives its value from its first node through itself into its second
+    source = re.search(r"^ioffset (\S+) (\S+) dc (\S+)", text, flags=re.M)
+    assert source.group(1) == "xdut.xanalog.mn"
+    assert source.group(2) == "xdut.xanalog.mp"
+    assert float(source.group(3)) == pytest.approx(137e-9)
+
+
+def test_slow_clock_is_kept():
+    text = records.circuit_text()
+    assert records.CLOCK_LINE in text
+    assert "ioffset" not in text
+
+
+def test_forced_code_bits():
+    lines = records.forced_code(37, 1.2).splitlines()
+    assert "alter vhold5 dc = 1.2" in lines
+    assert "alter vhold4 dc = 0" in lines
+    assert "alter vhold2 dc = 1.2" in lines
+    assert "alter vhold1 dc = 0" in lines
+    assert "alter vhold0 dc = 1.2" in lines
+    assert sum(line.startswith("alter rhold") for line in lines) == 6
+
+
+def test_patch_moves_the_kick_to_mp():
+    patch = (ROOT / "tests" / "records" / "kick_on_mp.patch").read_text()
+    added = [line for line in patch.splitlines() if line.startswith("+x")]
+    removed = [line for line in patch.splitlines() if line.startswith("-x")]
+    assert "+xm4 MP KICK VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1" in added
+    assert "-xm4 MN KICK VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1" in removed
+    assert len(added) == len(removed) == 2
