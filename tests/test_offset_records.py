@@ -180,3 +180,53 @@ def test_patch_moves_the_kick_to_mp():
     assert "+xm4 MP KICK VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1" in added
     assert "-xm4 MN KICK VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1" in removed
     assert len(added) == len(removed) == 2
+
+
+def test_recorded_seed_reads_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "OUT", tmp_path)
+    folder = tmp_path / "temperature" / "seed4"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(
+        '{"own": {"-40": {"code": 30, "q": -3.0, "residue": 1e-9}, "85": {"code": 31, "q": -2.9, "residue": -2e-9}},'
+        ' "held": {"-40 85": -2.7, "85 -40": -3.2}}')
+    seed, own, held = records.temperature_seed(4, (-40, 85))
+    assert seed == 4
+    assert own[85]["code"] == 31
+    assert held[(-40, 85)] == -2.7
+    assert records.temperature_shifts(own, held, (-40, 85))[85] == pytest.approx(0.2)
+
+
+def test_clock_table_row():
+    result = {"clock": 50, "offset": -411e-9, "code": 51, "residue": -22.4e-9, "step": 20e-9,
+              "implied": records.implied_code(-411e-9, 20e-9), "kick_us": 3.123}
+    row = records.clock_table([result]).splitlines()[2]
+    print(row)
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells == ["50", "-411", "3.123", "20.00", "52.05", "51", "-1.05", "-22.40", "-1.12"]
+
+
+def test_temperature_table_largest_shift():
+    own = {-40: {"code": 30, "q": -3.0}, 85: {"code": 31, "q": -2.9}}
+    first = (1, own, {(-40, 85): -2.7, (85, -40): -3.1})
+    second = (2, own, {(-40, 85): -3.25, (85, -40): -3.0})
+    for results in ([first, second], [second, first]):
+        table = records.temperature_table(results, (-40, 85))
+        assert table.splitlines()[-1].startswith("Largest shift -0.350 dB")
+        assert "| 1 | 30 | 31 | -2.900 | -2.700 | +0.200 | -3.000 | -3.100 | -0.100 |" in table
+
+
+def test_failed_sample_is_not_skipped(tmp_path):
+    folder = tmp_path / "spec" / "qmis" / "tt_sample_3"
+    folder.mkdir(parents=True)
+    (folder / "command.failed").write_text("ngspice exited 1\n")
+    with pytest.raises(BenchError):
+        records.sample_figures(tmp_path)
+
+
+def test_unfinished_sample_is_left_out(tmp_path):
+    for sample in (1, 2):
+        folder = tmp_path / "spec" / "qmis" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+    (tmp_path / "spec" / "qmis" / "tt_sample_1" / "command.log").write_text(
+        "otrim_code = 30\nresidue_na = 1.0\nq_gain_db = -3.0\n")
+    assert list(records.sample_figures(tmp_path)) == [1]

@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import importlib.util
+import json
 import math
 import os
 import pathlib
@@ -107,7 +108,8 @@ def read_figures(text, names):
 
 def sample_figures(run_folder, name="q_gain_db"):
     """One figure of every sample that a signoff sim of qmis left, by sample number."""
-    folders = sorted((run_folder / "spec" / "qmis").glob("tt_sample_*"))
+    folders = [folder for folder in (run_folder / "spec" / "qmis").glob("tt_sample_*")
+               if any((folder / name).is_file() for name in ["command.log", "command.log.cmd", "command.failed"])]
     if not folders:
         raise BenchError(f"no samples under {run_folder}")
     figures = {}
@@ -268,9 +270,59 @@ def polarity_runs(samples, jobs):
     return [out for _, out in commands]
 
 
+def own_sample(root, netlist, folder, sample):
+    """One qmis sample run by the bench's own script with signoff's header for that seed."""
+    if (folder / "command.log").is_file():
+        return
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text(sample, 27).replace(
+        f"* tt seed {sample} at 27 C", f"* tt sample {sample}"))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt",
+                       SIGNOFF_SEED=str(sample))
+    print(f"sample {sample} in {root.name}", flush=True)
+    result = subprocess.run([sys.executable, "benches/kriq_qmis.py"], cwd=root, env=environment,
+                            capture_output=True, text=True, timeout=3000)
+    if result.returncode != 0:
+        (folder / "command.failed").write_text(result.stdout + result.stderr)
+        raise BenchError(f"sample {sample} in {root.name} failed")
+    # the log appears only once the sample is whole, so a stopped run leaves no figures
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+
+
+def more_samples(first, last, jobs):
+    """Samples beyond those of the signoff runs, the two polarities interleaved."""
+    copy = OUT / "kick_mp"
+    runs = [(ROOT, OUT / "qmis_mn"), (copy, copy / "build" / "records" / "qmis_mp")]
+    tasks = []
+    for sample in range(first, last + 1):
+        for root, run in runs:
+            netlist = run / "spec" / "qmis" / "tt_sample_1" / "cells.spice"
+            if not netlist.is_file():
+                raise BenchError(f"{netlist} is missing, run the polarity record first")
+            tasks.append((root, netlist, run.parent / f"{run.name}_more" / "spec" / "qmis" / f"tt_sample_{sample}",
+                          sample))
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        for future in [pool.submit(own_sample, *task) for task in tasks]:
+            future.result()
+
+
+def both_runs(run):
+    """Figures of the signoff run and of the samples added to it."""
+    figures = sample_figures(run)
+    more = run.parent / f"{run.name}_more"
+    if more.is_dir():
+        added = sample_figures(more)
+        overlap = set(figures) & set(added)
+        if overlap:
+            raise BenchError(f"samples {sorted(overlap)} are in both runs")
+        figures.update(added)
+    return figures
+
+
 def polarity_table(kick_mn, kick_mp):
-    mn = sample_figures(kick_mn)
-    mp = sample_figures(kick_mp)
+    mn = both_runs(kick_mn)
+    mp = both_runs(kick_mp)
     q_mn = {sample: figures["q_gain_db"] for sample, figures in mn.items()}
     q_mp = {sample: figures["q_gain_db"] for sample, figures in mp.items()}
     differences = per_sample_differences(q_mn, q_mp)
@@ -296,27 +348,28 @@ def polarity_table(kick_mn, kick_mp):
 
 # Record 2: whole-macro search at 50 MHz with a known offset
 
-def clock_point(offset):
+def clock_point(offset, fast=True):
     netlist = need_netlist()
-    folder = OUT / "clock50" / f"offset_{offset * 1e9:+.0f}nA"
+    megahertz = 50 if fast else 20
+    folder = OUT / f"clock{megahertz}" / f"offset_{offset * 1e9:+.0f}nA"
     point = Point(folder, header_text(1, 27, mismatch=False), netlist,
-                  circuit_text(fast_clock=True, offset_into_mp=offset))
-    print(f"50 MHz search with {offset * 1e9:+.0f} nA into MP", flush=True)
+                  circuit_text(fast_clock=fast, offset_into_mp=offset))
+    print(f"{megahertz} MHz search with {offset * 1e9:+.0f} nA into MP", flush=True)
     settled = point.settle()
     code = settled["code"]
     residue = point.residue(settled, code)
     current0 = point.residue(settled, 0, "code0")
     current63 = point.residue(settled, TRIM_CODES - 1, "code63")
     step = dac_step(current0, current63)
-    return {"offset": offset, "code": code, "residue": residue, "step": step,
+    return {"clock": megahertz, "offset": offset, "code": code, "residue": residue, "step": step,
             "implied": implied_code(offset, step), "kick_us": settled["kick_s"] * 1e6}
 
 
 def clock_table(results):
-    lines = ["| Offset into MP (nA) | KICK (us) | DAC step (nA) | Implied code | Code found | Found minus implied | Residue (nA) | Residue (steps) |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Clock (MHz) | Offset into MP (nA) | KICK (us) | DAC step (nA) | Implied code | Code found | Found minus implied | Residue (nA) | Residue (steps) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
-        lines.append(f"| {result['offset'] * 1e9:+.0f} | {result['kick_us']:.3f} | {result['step'] * 1e9:.2f} "
+        lines.append(f"| {result['clock']} | {result['offset'] * 1e9:+.0f} | {result['kick_us']:.3f} | {result['step'] * 1e9:.2f} "
                      f"| {result['implied']:.2f} | {result['code']} "
                      f"| {result['code'] - result['implied']:+.2f} | {result['residue'] * 1e9:+.2f} "
                      f"| {result['residue'] / result['step']:+.2f} |")
@@ -326,6 +379,13 @@ def clock_table(results):
 # Record 3: code from one temperature held at the other
 
 def temperature_seed(seed, temperatures):
+    # a seed that is already recorded is read back, so that seeds can run in separate calls
+    record = OUT / "temperature" / f"seed{seed}" / "result.json"
+    if record.is_file():
+        saved = json.loads(record.read_text())
+        own = {int(key): value for key, value in saved["own"].items()}
+        held = {tuple(int(part) for part in key.split()): value for key, value in saved["held"].items()}
+        return seed, own, held
     netlist = need_netlist()
     own = {}
     for temperature in temperatures:
@@ -346,6 +406,8 @@ def temperature_seed(seed, temperatures):
         print(f"seed {seed}: code {code} from {search} C held at {measure} C", flush=True)
         settled = point.settle(code)
         held[(search, measure)] = point.gain(settled, code)
+    record.write_text(json.dumps({"own": own, "held": {f"{key[0]} {key[1]}": value
+                                                      for key, value in held.items()}}))
     return seed, own, held
 
 
@@ -376,9 +438,12 @@ def temperature_table(results, temperatures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="KRIQ offset trim records, outside CI")
-    parser.add_argument("record", choices=["polarity", "polarity-table", "clock", "temperature", "all"])
+    parser.add_argument("record", choices=["polarity", "polarity-more", "polarity-table", "clock", "temperature", "all"])
+    parser.add_argument("--slow-clock", action="store_true",
+                        help="the clock record at the qmis bench's 20 MHz as well")
     parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--seeds", type=int, default=5)
+    parser.add_argument("--seeds", default="1,2,3,4,5")
+    parser.add_argument("--more", default="", help="further samples FIRST-LAST for the polarity record")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
@@ -386,21 +451,27 @@ def main(argv=None):
         spice_init()
         if args.record in ("polarity", "all"):
             polarity_runs(args.samples, max(1, args.jobs // 2))
-        if args.record in ("polarity", "polarity-table", "all"):
+        if args.more and args.record in ("polarity", "polarity-more", "all"):
+            first, last = (int(part) for part in args.more.split("-"))
+            more_samples(first, last, args.jobs)
+        if args.record in ("polarity", "polarity-more", "polarity-table", "all"):
             table = polarity_table(OUT / "qmis_mn", OUT / "kick_mp" / "build" / "records" / "qmis_mp")
             (OUT / "polarity.md").write_text(table + "\n")
             print(table, flush=True)
         if args.record in ("clock", "all"):
             with concurrent.futures.ThreadPoolExecutor(min(2, args.jobs)) as pool:
                 results = list(pool.map(clock_point, [137e-9, -411e-9]))
+                if args.slow_clock:
+                    results += list(pool.map(lambda offset: clock_point(offset, fast=False),
+                                             [137e-9, -411e-9]))
             table = clock_table(results)
-            (OUT / "clock50.md").write_text(table + "\n")
+            (OUT / "clock.md").write_text(table + "\n")
             print(table, flush=True)
         if args.record in ("temperature", "all"):
             temperatures = (-40, 85)
             with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
                 results = list(pool.map(lambda seed: temperature_seed(seed, temperatures),
-                                        range(1, args.seeds + 1)))
+                                        [int(seed) for seed in args.seeds.split(",")]))
             table = temperature_table(results, temperatures)
             (OUT / "temperature.md").write_text(table + "\n")
             print(table, flush=True)
