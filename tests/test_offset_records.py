@@ -230,3 +230,23 @@ def test_unfinished_sample_is_left_out(tmp_path):
     (tmp_path / "spec" / "qmis" / "tt_sample_1" / "command.log").write_text(
         "otrim_code = 30\nresidue_na = 1.0\nq_gain_db = -3.0\n")
     assert list(records.sample_figures(tmp_path)) == [1]
+
+
+def fake_run(folder, gains):
+    for sample, gain in gains.items():
+        sample_folder = folder / "spec" / "qmis" / f"tt_sample_{sample}"
+        sample_folder.mkdir(parents=True)
+        (sample_folder / "command.log").write_text(
+            f"otrim_code = 32\nresidue_na = 1.0\nq_gain_db = {gain}\n")
+
+
+def test_polarity_table(tmp_path):
+    fake_run(tmp_path / "mn", {1: -3.0, 2: -2.6, 3: -3.4})
+    fake_run(tmp_path / "mn_more", {4: -2.0})
+    fake_run(tmp_path / "mp", {1: -3.1, 2: -2.4, 3: -3.4})
+    table = records.polarity_table(tmp_path / "mn", tmp_path / "mp")
+    print(table)
+    assert "| 2 | 32 | 32 | -2.600 | -2.400 | +0.200 |" in table
+    assert "| kick on MN (product) | -3.000 | 0.400 | -3.400 | 1.100 dB |" in table
+    assert "| kick on MP | -2.967 | 0.513 | -2.400 | 0.900 dB |" in table
+    assert "3 samples (seeds 1 to 3). MP minus MN: mean +0.033 dB, sigma 0.153 dB, largest +0.200 dB (sample 2)." in table

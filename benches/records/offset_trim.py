@@ -323,6 +323,12 @@ def both_runs(run):
 def polarity_table(kick_mn, kick_mp):
     mn = both_runs(kick_mn)
     mp = both_runs(kick_mp)
+    # a sample stopped in one polarity only is left out of both, and named
+    unpaired = sorted(set(mn) ^ set(mp))
+    if unpaired:
+        print(f"samples {unpaired} ran in one polarity only and are left out", flush=True)
+    mn = {sample: mn[sample] for sample in mn if sample in mp}
+    mp = {sample: mp[sample] for sample in mp if sample in mn}
     q_mn = {sample: figures["q_gain_db"] for sample, figures in mn.items()}
     q_mp = {sample: figures["q_gain_db"] for sample, figures in mp.items()}
     differences = per_sample_differences(q_mn, q_mp)
@@ -341,7 +347,8 @@ def polarity_table(kick_mn, kick_mp):
     mean, sigma = mean_sigma(differences.values())
     sample, largest = largest_magnitude(differences)
     lines.append("")
-    lines.append(f"MP minus MN: mean {mean:+.3f} dB, sigma {sigma:.3f} dB, "
+    lines.append(f"{len(differences)} samples (seeds {min(differences)} to {max(differences)}). "
+                 f"MP minus MN: mean {mean:+.3f} dB, sigma {sigma:.3f} dB, "
                  f"largest {largest:+.3f} dB (sample {sample}).")
     return "\n".join(lines)
 
