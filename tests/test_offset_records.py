@@ -206,13 +206,13 @@ def test_clock_table_row():
 
 
 def test_temperature_table_largest_shift():
-    own = {-40: {"code": 30, "q": -3.0}, 85: {"code": 31, "q": -2.9}}
+    own = {-40: {"code": 30, "q": -3.0, "residue": 6.96e-9}, 85: {"code": 31, "q": -2.9, "residue": -7.09e-9}}
     first = (1, own, {(-40, 85): -2.7, (85, -40): -3.1})
     second = (2, own, {(-40, 85): -3.25, (85, -40): -3.0})
     for results in ([first, second], [second, first]):
         table = records.temperature_table(results, (-40, 85))
         assert table.splitlines()[-1].startswith("Largest shift -0.350 dB")
-        assert "| 1 | 30 | 31 | -2.900 | -2.700 | +0.200 | -3.000 | -3.100 | -0.100 |" in table
+        assert "| 1 | 30 | 31 | +7.0 | -7.1 | -2.900 | -2.700 | +0.200 | -3.000 | -3.100 | -0.100 |" in table
 
 
 def test_failed_sample_is_not_skipped(tmp_path):

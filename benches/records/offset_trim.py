@@ -403,18 +403,23 @@ def temperature_seed(seed, temperatures):
         own[temperature] = {"code": settled["code"], "q": point.gain(settled, settled["code"]),
                             "residue": point.residue(settled, settled["code"])}
     held = {}
+    held_residue = {}
     for search, measure in [temperatures, temperatures[::-1]]:
         code = own[search]["code"]
         if code == own[measure]["code"]:
             held[(search, measure)] = own[measure]["q"]
+            held_residue[(search, measure)] = own[measure]["residue"]
             continue
         folder = OUT / "temperature" / f"seed{seed}" / f"code_{search}_at_{measure}"
         point = Point(folder, header_text(seed, measure), netlist, circuit_text())
         print(f"seed {seed}: code {code} from {search} C held at {measure} C", flush=True)
         settled = point.settle(code)
         held[(search, measure)] = point.gain(settled, code)
+        held_residue[(search, measure)] = point.residue(settled, code)
     record.write_text(json.dumps({"own": own, "held": {f"{key[0]} {key[1]}": value
-                                                      for key, value in held.items()}}))
+                                                      for key, value in held.items()},
+                                  "held_residue": {f"{key[0]} {key[1]}": value
+                                                   for key, value in held_residue.items()}}))
     return seed, own, held
 
 
@@ -426,17 +431,18 @@ def temperature_shifts(own, held, temperatures):
 
 def temperature_table(results, temperatures):
     cold, hot = temperatures
-    lines = [f"| Seed | Code at {cold} C | Code at {hot} C | Q at {hot} C, own code (dB) | Q at {hot} C, {cold} C code (dB) | Shift (dB) "
+    lines = [f"| Seed | Code at {cold} C | Code at {hot} C | Residue at {cold} C (nA) | Residue at {hot} C (nA) "
+             f"| Q at {hot} C, own code (dB) | Q at {hot} C, {cold} C code (dB) | Shift (dB) "
              f"| Q at {cold} C, own code (dB) | Q at {cold} C, {hot} C code (dB) | Shift (dB) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     shifts = []
-    for seed, own, held in sorted(results):
+    for seed, own, held in sorted(results, key=lambda result: result[0]):
         shift = temperature_shifts(own, held, temperatures)
-        shift_hot, shift_cold = shift[hot], shift[cold]
-        shifts += [shift_hot, shift_cold]
-        lines.append(f"| {seed} | {own[cold]['code']} | {own[hot]['code']} | {own[hot]['q']:.3f} "
-                     f"| {held[(cold, hot)]:.3f} | {shift_hot:+.3f} | {own[cold]['q']:.3f} "
-                     f"| {held[(hot, cold)]:.3f} | {shift_cold:+.3f} |")
+        shifts += [shift[hot], shift[cold]]
+        lines.append(f"| {seed} | {own[cold]['code']} | {own[hot]['code']} "
+                     f"| {own[cold]['residue'] * 1e9:+.1f} | {own[hot]['residue'] * 1e9:+.1f} "
+                     f"| {own[hot]['q']:.3f} | {held[(cold, hot)]:.3f} | {shift[hot]:+.3f} "
+                     f"| {own[cold]['q']:.3f} | {held[(hot, cold)]:.3f} | {shift[cold]:+.3f} |")
     sample = max(range(len(shifts)), key=lambda index: abs(shifts[index]))
     lines.append("")
     lines.append(f"Largest shift {shifts[sample]:+.3f} dB against the 0.3 dB aim.")
@@ -445,9 +451,8 @@ def temperature_table(results, temperatures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="KRIQ offset trim records, outside CI")
-    parser.add_argument("record", choices=["polarity", "polarity-more", "polarity-table", "clock", "temperature", "all"])
-    parser.add_argument("--slow-clock", action="store_true",
-                        help="the clock record at the qmis bench's 20 MHz as well")
+    parser.add_argument("record", choices=["polarity", "polarity-more", "polarity-table", "clock", "clock-20",
+                                           "temperature", "all"])
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--seeds", default="1,2,3,4,5")
     parser.add_argument("--more", default="", help="further samples FIRST-LAST for the polarity record")
@@ -465,14 +470,13 @@ def main(argv=None):
             table = polarity_table(OUT / "qmis_mn", OUT / "kick_mp" / "build" / "records" / "qmis_mp")
             (OUT / "polarity.md").write_text(table + "\n")
             print(table, flush=True)
-        if args.record in ("clock", "all"):
+        for record, fast in [("clock", True), ("clock-20", False)]:
+            if args.record not in (record, "all"):
+                continue
             with concurrent.futures.ThreadPoolExecutor(min(2, args.jobs)) as pool:
-                results = list(pool.map(clock_point, [137e-9, -411e-9]))
-                if args.slow_clock:
-                    results += list(pool.map(lambda offset: clock_point(offset, fast=False),
-                                             [137e-9, -411e-9]))
+                results = list(pool.map(lambda offset: clock_point(offset, fast), [137e-9, -411e-9]))
             table = clock_table(results)
-            (OUT / "clock.md").write_text(table + "\n")
+            (OUT / f"{record}.md").write_text(table + "\n")
             print(table, flush=True)
         if args.record in ("temperature", "all"):
             temperatures = (-40, 85)
