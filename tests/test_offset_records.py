@@ -182,18 +182,39 @@ def test_patch_moves_the_kick_to_mp():
     assert len(added) == len(removed) == 2
 
 
-def test_recorded_seed_reads_back(tmp_path, monkeypatch):
+def test_recorded_point_reads_back(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "OUT", tmp_path)
-    folder = tmp_path / "temperature" / "seed4"
-    folder.mkdir(parents=True)
-    (folder / "result.json").write_text(
-        '{"own": {"-40": {"code": 30, "q": -3.0, "residue": 1e-9}, "85": {"code": 31, "q": -2.9, "residue": -2e-9}},'
-        ' "held": {"-40 85": -2.7, "85 -40": -3.2}}')
+    netlist = tmp_path / "qmis_mn" / "spec" / "qmis" / "tt_sample_1" / "cells.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* cells\n")
+    for name, code in [("own_-40", 30), ("own_85", 31), ("code_-40_at_85", 30), ("code_85_at_-40", 31)]:
+        folder = tmp_path / "temperature" / "seed4" / name
+        folder.mkdir(parents=True)
+        q = {"own_-40": -3.0, "own_85": -2.9, "code_-40_at_85": -2.7, "code_85_at_-40": -3.2}[name]
+        (folder / "point.json").write_text(
+            f'{{"code": {code}, "q": {q}, "residue": 1e-9, "vq_drift_mv": 0.1, "v0_mv": 50.0}}')
     seed, own, held = records.temperature_seed(4, (-40, 85))
     assert seed == 4
     assert own[85]["code"] == 31
     assert held[(-40, 85)] == -2.7
+    assert held[(85, -40)] == -3.2
     assert records.temperature_shifts(own, held, (-40, 85))[85] == pytest.approx(0.2)
+
+
+def test_long_window():
+    text = records.long_settle()
+    assert "tran 2n 30u" in text
+    assert "from=28u to=30u" in text and "from=26u to=27u" in text
+    assert "17u" not in text
+    assert records.window_for(-40) == text
+    assert records.window_for(85) == records.qmis.SETTLE
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_picks_the_largest_drift_and_smallest_v0(order):
+    points = [{"vq_drift_mv": 0.3, "v0_mv": 60.0}, {"vq_drift_mv": -11.6, "v0_mv": -44.2},
+              {"vq_drift_mv": 5.0, "v0_mv": 31.8}][::order]
+    assert records.settling(dict(enumerate(points))) == (-11.6, -44.2)
 
 
 def test_clock_table_row():
@@ -206,13 +227,14 @@ def test_clock_table_row():
 
 
 def test_temperature_table_largest_shift():
-    own = {-40: {"code": 30, "q": -3.0, "residue": 6.96e-9}, 85: {"code": 31, "q": -2.9, "residue": -7.09e-9}}
+    own = {-40: {"code": 30, "q": -3.0, "residue": 6.96e-9, "vq_drift_mv": 0.2, "v0_mv": 48.0},
+           85: {"code": 31, "q": -2.9, "residue": -7.09e-9, "vq_drift_mv": -0.4, "v0_mv": 60.0}}
     first = (1, own, {(-40, 85): -2.7, (85, -40): -3.1})
     second = (2, own, {(-40, 85): -3.25, (85, -40): -3.0})
     for results in ([first, second], [second, first]):
         table = records.temperature_table(results, (-40, 85))
         assert table.splitlines()[-1].startswith("Largest shift -0.350 dB")
-        assert "| 1 | 30 | 31 | +7.0 | -7.1 | -2.900 | -2.700 | +0.200 | -3.000 | -3.100 | -0.100 |" in table
+        assert "| 1 | 30 | 31 | +7.0 | -7.1 | -2.900 | -2.700 | +0.200 | -3.000 | -3.100 | -0.100 | -0.40 | 48.0 |" in table
 
 
 def test_failed_sample_is_not_skipped(tmp_path):

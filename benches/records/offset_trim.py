@@ -181,8 +181,8 @@ class Point:
             qmis.CIRCUIT = str(self.folder / "circuit.spice")
             return qmis.deck(self.header, self.netlist, control)
 
-    def settle(self, code=None):
-        control = (forced_code(code, self.vdd) if code is not None else "") + qmis.SETTLE
+    def settle(self, code=None, window=qmis.SETTLE):
+        control = (forced_code(code, self.vdd) if code is not None else "") + window
         output = qmis.run(self.folder, "settle", self.deck(control))
         settled = qmis.parse_figures(output, qmis.SETTLE_NAMES)
         found = qmis.code_of([settled[f"otrim{bit}"] for bit in range(qmis.TRIM_BITS - 1, -1, -1)],
@@ -385,41 +385,77 @@ def clock_table(results):
 
 # Record 3: code from one temperature held at the other
 
-def temperature_seed(seed, temperatures):
-    # a seed that is already recorded is read back, so that seeds can run in separate calls
-    record = OUT / "temperature" / f"seed{seed}" / "result.json"
+def long_settle():
+    """The qmis bench's transient run to 30 us, with VQ read from 28 us to 30 us and 26 us to 27 us."""
+    text = qmis.SETTLE
+    for old, new in [("tran 2n 17u", "tran 2n 30u"), ("from=16u to=17u", "from=28u to=30u"),
+                     ("from=15u to=15.5u", "from=26u to=27u")]:
+        if text.count(old) < 1:
+            raise BenchError(f"the qmis bench's transient has no '{old}'")
+        text = text.replace(old, new)
+    return text
+
+
+def window_for(temperature):
+    # the Q loop is still locking at 17 us at -40 C, so the cold end runs to 30 us
+    return long_settle() if temperature < 0 else qmis.SETTLE
+
+
+def point_from_logs(folder, window, code=None):
+    """A point that an earlier call ran whole, read back from its logs if its transient matches."""
+    names = ["settle.sp", "settle.log", "qmis_ac.txt", "residue.log"]
+    if not all((folder / name).is_file() for name in names):
+        return None
+    stop = re.search(r"^tran .*$", window, flags=re.M).group(0)
+    if stop not in (folder / "settle.sp").read_text().splitlines():
+        return None
+    settled = qmis.parse_figures((folder / "settle.log").read_text(), qmis.SETTLE_NAMES)
+    found = qmis.code_of([settled[f"otrim{bit}"] for bit in range(qmis.TRIM_BITS - 1, -1, -1)], 1.2)
+    if code is not None and found != code:
+        raise BenchError(f"{folder} holds code {found}, not {code}")
+    residue = qmis.parse_figures((folder / "residue.log").read_text(), ["residue_a"])["residue_a"]
+    return {"code": found, "q": qmis.gain_at_f0_db(qmis.read_response(folder / "qmis_ac.txt")),
+            "residue": residue, "vq_drift_mv": (settled["vq_lock"] - settled["vq_early"]) * 1e3,
+            "v0_mv": settled["v0"] * 1e3}
+
+
+def measure_point(folder, seed, temperature, netlist, code=None):
+    """Search (or the code forced) from EN, then Q and the residue with VQ held; kept in point.json."""
+    record = folder / "point.json"
     if record.is_file():
-        saved = json.loads(record.read_text())
-        own = {int(key): value for key, value in saved["own"].items()}
-        held = {tuple(int(part) for part in key.split()): value for key, value in saved["held"].items()}
-        return seed, own, held
+        return json.loads(record.read_text())
+    window = window_for(temperature)
+    saved = point_from_logs(folder, window, code)
+    if saved:
+        record.write_text(json.dumps(saved))
+        return saved
+    point = Point(folder, header_text(seed, temperature), netlist, circuit_text())
+    settled = point.settle(code, window)
+    found = settled["code"]
+    result = {"code": found, "q": point.gain(settled, found), "residue": point.residue(settled, found),
+              "vq_drift_mv": (settled["vq_lock"] - settled["vq_early"]) * 1e3, "v0_mv": settled["v0"] * 1e3}
+    record.write_text(json.dumps(result))
+    return result
+
+
+def temperature_seed(seed, temperatures):
     netlist = need_netlist()
     own = {}
     for temperature in temperatures:
-        folder = OUT / "temperature" / f"seed{seed}" / f"own_{temperature}"
-        point = Point(folder, header_text(seed, temperature), netlist, circuit_text())
         print(f"seed {seed}: search at {temperature} C", flush=True)
-        settled = point.settle()
-        own[temperature] = {"code": settled["code"], "q": point.gain(settled, settled["code"]),
-                            "residue": point.residue(settled, settled["code"])}
+        own[temperature] = measure_point(OUT / "temperature" / f"seed{seed}" / f"own_{temperature}",
+                                         seed, temperature, netlist)
     held = {}
-    held_residue = {}
     for search, measure in [temperatures, temperatures[::-1]]:
         code = own[search]["code"]
         if code == own[measure]["code"]:
             held[(search, measure)] = own[measure]["q"]
-            held_residue[(search, measure)] = own[measure]["residue"]
             continue
-        folder = OUT / "temperature" / f"seed{seed}" / f"code_{search}_at_{measure}"
-        point = Point(folder, header_text(seed, measure), netlist, circuit_text())
         print(f"seed {seed}: code {code} from {search} C held at {measure} C", flush=True)
-        settled = point.settle(code)
-        held[(search, measure)] = point.gain(settled, code)
-        held_residue[(search, measure)] = point.residue(settled, code)
-    record.write_text(json.dumps({"own": own, "held": {f"{key[0]} {key[1]}": value
-                                                      for key, value in held.items()},
-                                  "held_residue": {f"{key[0]} {key[1]}": value
-                                                   for key, value in held_residue.items()}}))
+        result = measure_point(OUT / "temperature" / f"seed{seed}" / f"code_{search}_at_{measure}",
+                               seed, measure, netlist, code)
+        held[(search, measure)] = result["q"]
+        own[(search, measure)] = result
     return seed, own, held
 
 
@@ -429,12 +465,21 @@ def temperature_shifts(own, held, temperatures):
     return {hot: held[(cold, hot)] - own[hot]["q"], cold: held[(hot, cold)] - own[cold]["q"]}
 
 
+def settling(points):
+    """Largest VQ drift between the two lock windows, by magnitude, and the smallest v0 of a seed's runs."""
+    drifts = [point["vq_drift_mv"] for point in points.values()]
+    if not drifts:
+        raise BenchError("no runs")
+    return max(drifts, key=abs), min(point["v0_mv"] for point in points.values())
+
+
 def temperature_table(results, temperatures):
     cold, hot = temperatures
     lines = [f"| Seed | Code at {cold} C | Code at {hot} C | Residue at {cold} C (nA) | Residue at {hot} C (nA) "
              f"| Q at {hot} C, own code (dB) | Q at {hot} C, {cold} C code (dB) | Shift (dB) "
-             f"| Q at {cold} C, own code (dB) | Q at {cold} C, {hot} C code (dB) | Shift (dB) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             f"| Q at {cold} C, own code (dB) | Q at {cold} C, {hot} C code (dB) | Shift (dB) "
+             f"| Largest VQ drift (mV) | Smallest v0 (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     shifts = []
     for seed, own, held in sorted(results, key=lambda result: result[0]):
         shift = temperature_shifts(own, held, temperatures)
@@ -442,7 +487,8 @@ def temperature_table(results, temperatures):
         lines.append(f"| {seed} | {own[cold]['code']} | {own[hot]['code']} "
                      f"| {own[cold]['residue'] * 1e9:+.1f} | {own[hot]['residue'] * 1e9:+.1f} "
                      f"| {own[hot]['q']:.3f} | {held[(cold, hot)]:.3f} | {shift[hot]:+.3f} "
-                     f"| {own[cold]['q']:.3f} | {held[(hot, cold)]:.3f} | {shift[cold]:+.3f} |")
+                     f"| {own[cold]['q']:.3f} | {held[(hot, cold)]:.3f} | {shift[cold]:+.3f} "
+                     f"| {settling(own)[0]:.2f} | {settling(own)[1]:.1f} |")
     sample = max(range(len(shifts)), key=lambda index: abs(shifts[index]))
     lines.append("")
     lines.append(f"Largest shift {shifts[sample]:+.3f} dB against the 0.3 dB aim.")
