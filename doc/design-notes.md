@@ -220,3 +220,12 @@ The hd3 bench's tone started at 14 us and was measured from 16 us to 18 us, whil
 ## R2 reading of the loop bench
 
 The loop bench read R2 as the real part of VQ's admittance at 20 MHz. With M7 at 9u/6u the six M7 gates put about 2 pF on VQ, with the channel's resistance behind it, and the reading fell to 16.4 kohm at tt against the drawn 33.4 kohm (schematic), and at ff_hot C2q came out negative. The bench now drives VQ at 100 kHz and reads R2 and C2q from the branch behind VQ (the voltage at VQC against VQ and the real part of the current), taking the rest of VQ's admittance as a capacitance, which it prints as c_vq_pf. tests/test_trim.py checks the lines in ngspice on an RC network with a gate-like shunt at VQ.
+
+## Whole-macro search ends a step low for a large offset
+
+The offset trim record (doc/offset-trim.md, qmis circuit at tt without mismatch, kriq_core extracted and the other blocks schematic) injects a known current into MP. With +137 nA the search ends at code 25 with +7.4 nA, within half of the 19.9 nA step. With -411 nA it ends at code 51 with -22.4 nA, although code 52 leaves -2.5 nA, so the residue is outside the 15 nA budget. The decision on bit 2, taken at code 51.5 where the held operating point shows about -12 nA, went the wrong way. The run at 20 MHz ends at the same code with the same residue, so the decision is not read too early (the 16-cycle wait holds at 50 MHz). The residue is read with VQ at lock, while the search runs with VQ at its preset and the master regenerative, so the DAC's current far from mid-scale, or the half-step unit, may differ between the two points by a few percent. That is not yet checked, and the search is unchanged. The block bench of the offset DAC ends this case at code 52 with -4.0 nA.
+
+## The Q loop is still locking at 17 us at -40 C
+
+The first temperature record ran the qmis bench's transient (VQ read from 16 us to 17 us, 9 us after KICK) at both ends of the range. At 85 C VQ moved by under 0.4 mV between 15.25 us and 16.5 us, but at -40 C (tt process, seeds 1 to 5, kriq_core extracted and the other blocks schematic) it still moved by up to 25 mV, and three of the eight runs showed v0 negative although the kick sets it positive, so the AC run was taken from an unsettled loop (seed 1 read -2.25 dB against -3.10 dB settled). The record now runs the cold end to 30 us and reads VQ from 28 us to 30 us, where it moves by under 0.03 mV. The qmis bench itself runs at 27 C, where the 10 samples of the polarity record moved by under 0.7 mV.
+

@@ -14,13 +14,33 @@ You make all three with `make offset-records` (about 3.5 hours on 3 cores), afte
 
 Runs go to build/records/, one ngspice thread each, with fixed seeds. A seed of the temperature record that is already in build/records/ is read back rather than run again. tests/test_offset_records.py holds the known-answer tests of every figure that the script computes.
 
-The figures below were made on revision REVISION, whose cells/, rtl/ and benches are those of revision 7b5b4ea.
+The figures below were made with the scripts of revision 3a87c98 on the cells, logic and benches of revision 7b5b4ea.
 
 ## Q in both lock polarities
 
 The product's kick device (xm4 in kriq_qstart) pulls MN low, so every sample locks with MP above MN. The other polarity is simulated from a copy of the project in build/records/kick_mp/, made by tests/records/kick_on_mp.patch, which moves xm4 to MP and its off copy xm5 to MN, so that the junction load stays balanced. The product netlist keeps its one polarity. Both runs are `signoff sim signoff/kriq.toml qmis --corner tt`, one in the project and one in the copy, so sample N has the same mismatch draw (seed N) in both.
 
-POLARITY
+The first 10 of the q_mismatch row's 30 samples were run (`offset_trim.py polarity --samples 10 --jobs 2`), because the 30 did not fit the time of this record. The residue of each sample's search agrees between the polarities within 0.03 nA.
+
+| Sample | Code, kick on MN | Code, kick on MP | Q on MN (dB) | Q on MP (dB) | MP minus MN (dB) |
+|---|---|---|---|---|---|
+| 1 | 33 | 33 | -2.925 | -2.931 | -0.006 |
+| 2 | 34 | 34 | -2.860 | -2.933 | -0.073 |
+| 3 | 27 | 27 | -2.950 | -2.889 | +0.061 |
+| 4 | 27 | 27 | -3.072 | -3.045 | +0.027 |
+| 5 | 49 | 49 | -2.759 | -2.968 | -0.209 |
+| 6 | 43 | 43 | -2.641 | -2.663 | -0.022 |
+| 7 | 41 | 41 | -2.720 | -2.825 | -0.104 |
+| 8 | 36 | 36 | -3.033 | -3.071 | -0.038 |
+| 9 | 35 | 35 | -2.883 | -2.992 | -0.109 |
+| 10 | 23 | 23 | -2.886 | -2.802 | +0.084 |
+
+| Polarity | Mean (dB) | Sigma (dB) | Worst (dB) | Margin to -4.5 dB to -1.5 dB |
+|---|---|---|---|---|
+| kick on MN (product) | -2.873 | 0.135 | -2.641 | 1.141 dB |
+| kick on MP | -2.912 | 0.123 | -2.663 | 1.163 dB |
+
+Samples 1 to 10. MP minus MN: mean -0.039 dB, sigma 0.088 dB, largest -0.209 dB (sample 5).
 
 Worst is the sample with the least margin to the q_mismatch row's window of -4.5 dB to -1.5 dB, and sigma is the sample standard deviation. The lock polarity moves Q by less than the sample spread, and no sample comes near the row's limits in either polarity. Each sample's search found the same code in both polarities.
 
@@ -28,7 +48,14 @@ Worst is the sample with the least margin to the q_mismatch row's window of -4.5
 
 The qmis circuit at tt without mismatch, with CLK at 50 MHz (20 ns period) and a bench current source from MN to MP that injects the offset into MP. The DAC's step is read from the master's output current into a short at codes 0 and 63 with VQ and the master's lock point held, and the code that the step implies is 31.5 less the offset divided by the step (code 31.5 puts equal units on MP and MN). The residue is the master's output current into the short at the code found.
 
-CLOCK
+| Clock (MHz) | Offset into MP (nA) | KICK (us) | DAC step (nA) | Implied code | Code found | Found minus implied | Residue (nA) | Residue (steps) |
+|---|---|---|---|---|---|---|---|---|
+| 50 | +137 | 3.123 | 19.94 | 24.63 | 25 | +0.37 | +7.39 | +0.37 |
+| 50 | -411 | 3.123 | 19.94 | 52.11 | 51 | -1.11 | -22.40 | -1.12 |
+| 20 | +137 | 7.753 | 19.94 | 24.63 | 25 | +0.37 | +7.39 | +0.37 |
+| 20 | -411 | 7.753 | 19.94 | 52.11 | 51 | -1.11 | -22.40 | -1.12 |
+
+The 50 MHz rows come from `offset_trim.py clock --jobs 1` and the 20 MHz rows from `offset_trim.py clock-20 --jobs 1`.
 
 The +137 nA case ends within half a step, as in the block bench of the offset DAC. The -411 nA case ends one code low, at 51 with -22.4 nA, beyond the 15 nA residue budget, while code 52 leaves -2.5 nA (an operating point of the same deck at code 52). The 20 MHz runs end at exactly the same codes and residues, so the miss is not the search's timing at 50 MHz. The search's fourth decision (bit 2, taken at code 51.5 with about -12 nA of residue at the held operating point) went the wrong way. The design notes' entry on the whole-macro search gives what is known of its cause.
 
@@ -36,6 +63,16 @@ The +137 nA case ends within half a step, as in the block bench of the offset DA
 
 Each seed is a mismatch sample at tt process (the same header as signoff's sample of that number, with .temp changed). The search runs from EN at -40 C and at 85 C, each giving its own code and Q. The code found at one temperature is then forced onto the DAC, through the qmis circuit's 1 ohm holds, for a whole run from EN at the other temperature, so that VQ locks with that code, and Q is measured with VQ and the code held. Where both temperatures find the same code the held run is the other temperature's own run, and the shift is zero.
 
-TEMPERATURE
+Seeds 1 to 5 (`offset_trim.py temperature --seeds 1,2,3,4,5 --jobs 3`). The runs at 85 C read VQ from 16 us to 17 us as the qmis bench does. At -40 C the loop is still locking then, so the runs at -40 C go to 30 us and read VQ from 28 us to 30 us. The drift column is the largest change of VQ between the two lock windows of a seed's runs.
 
-The aim is a shift of 0.3 dB or less.
+| Seed | Code at -40 C | Code at 85 C | Residue at -40 C (nA) | Residue at 85 C (nA) | Q at 85 C, own code (dB) | Q at 85 C, -40 C code (dB) | Shift (dB) | Q at -40 C, own code (dB) | Q at -40 C, 85 C code (dB) | Shift (dB) | Largest VQ drift (mV) | Smallest v0 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 33 | 33 | +7.0 | -7.1 | -2.800 | -2.800 | +0.000 | -3.095 | -3.095 | +0.000 | -0.27 | 34.6 |
+| 2 | 34 | 34 | -7.5 | -2.9 | -2.773 | -2.773 | +0.000 | -2.969 | -2.969 | +0.000 | -0.23 | 40.8 |
+| 3 | 28 | 26 | +3.3 | +9.5 | -2.853 | -3.007 | -0.154 | -3.052 | -3.301 | -0.249 | -0.35 | -36.5 |
+| 4 | 28 | 27 | +14.2 | +5.2 | -2.940 | -3.014 | -0.074 | -3.322 | -3.261 | +0.061 | -0.24 | -47.7 |
+| 5 | 48 | 51 | -20.8 | +0.7 | -2.781 | -2.587 | +0.193 | -3.040 | -3.170 | -0.130 | -0.38 | -45.9 |
+
+Largest shift -0.249 dB against the 0.3 dB aim.
+
+Every shift is within the 0.3 dB aim. The held code leaves up to 55.6 nA of residue (seed 5, the -40 C code at 85 C), because the offset current of some samples moves by up to three steps over the range. In the three runs at -40 C with the 85 C code forced (seeds 3 to 5) the loop locked with v0 negative, in the polarity opposite to the kick, while every other run locked positive. The cause is not yet known, and the Q of those runs is that of the other polarity.
