@@ -2,7 +2,7 @@
 
 Before KICK the control logic searches a 6-bit offset-binary code for the master's offset DAC (kriq_odac) with the comparator, so that the master's own offset current does not set the Q loop's lock point. These three records check the search outside CI: Q in both lock polarities, a whole-macro search with a known offset at 50 MHz, and a code found at one end of the temperature range held at the other. Each runs the whole macro (kriq_top) from EN with the logic in Icarus through d_cosim, with kriq_core from its extracted layout and every other block from its schematic with estimated wire loads, and reads Q as the gain at f0 relative to 100 kHz with VQ and the code held, exactly as the qmis bench does.
 
-You make all three with `make offset-records` (about 3.5 hours on 3 cores), after `make logic` and `make layout`. Each record can also run alone:
+You make all three with `make offset-records` (about 2 hours on 3 cores), after `make logic` and `make layout`. Each record can also run alone:
 
 | Command | Record |
 |---|---|
