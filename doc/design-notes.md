@@ -227,8 +227,8 @@ The offset trim record (doc/offset-trim.md, qmis circuit at tt without mismatch,
 
 ## The Q loop is still locking at 17 us at -40 C
 
-The first temperature record ran the qmis bench's transient (VQ read from 16 us to 17 us, 9 us after KICK) at both ends of the range. At 85 C VQ moved by under 0.4 mV between 15.25 us and 16.5 us, but at -40 C (tt process, seeds 1 to 5, kriq_core extracted and the other blocks schematic) it still moved by up to 25 mV, and three of the eight runs showed v0 negative although the kick sets it positive, so the AC run was taken from an unsettled loop (seed 1 read -2.25 dB against -3.10 dB settled). The record now runs the cold end to 30 us and reads VQ from 28 us to 30 us, where it moves by under 0.03 mV. The qmis bench itself runs at 27 C, where the 10 samples of the polarity record moved by under 0.7 mV.
+The first temperature record ran the qmis bench's transient (VQ read from 16 us to 17 us, 9 us after KICK) at both ends of the range. At 85 C VQ moved by under 0.4 mV between 15.25 us and 16.5 us, but at -40 C (tt process, seeds 1 to 5, kriq_core extracted and the other blocks schematic) it still moved by up to 25 mV, and three of the eight runs showed v0 negative although the kick sets it positive, so the AC run was taken from an unsettled loop (seed 1 read -2.25 dB against -3.10 dB settled). The record now runs the cold end to 30 us and reads VQ from 28 us to 30 us, where it moves by under 0.08 mV. The qmis bench itself runs at 27 C, where the 10 samples of the polarity record moved by under 0.7 mV.
 
 ## A code found at one temperature held at the other
 
-In the same record (tt process, mismatch seeds 1 to 5, whole macro from EN, kriq_core extracted and the other blocks schematic), seeds 1 and 2 find the same code at -40 C and 85 C, and seeds 3 to 5 codes that differ by one to three steps. The largest shift of Q is -0.249 dB (seed 3, the 85 C code held at -40 C, -40.2 nA of residue), within the 0.3 dB aim, and the largest residue left by a held code is -55.6 nA (seed 5, the -40 C code at 85 C, +0.193 dB). The three runs at -40 C with the 85 C code forced locked with v0 negative, opposite to the kick, which no other run did. The cause is not yet known.
+In the same record (tt process, mismatch seeds 1 to 5, whole macro from EN, kriq_core extracted and the other blocks schematic), seeds 1 and 2 find the same code at -40 C and 85 C, and seeds 3 to 5 codes that differ by one to three steps. The largest shift of Q is -0.249 dB (seed 3, the 85 C code held at -40 C, -40.2 nA of residue), within the 0.3 dB aim, and the largest residue left by a held code is -55.6 nA (seed 5, the -40 C code at 85 C, +0.193 dB). Three runs at -40 C (seeds 3 and 4 with the 85 C code forced, and the own search of seed 5) locked with v0 negative, opposite to the kick, which no other run did. The cause is not yet known.

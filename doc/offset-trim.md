@@ -75,4 +75,4 @@ Seeds 1 to 5 (`offset_trim.py temperature --seeds 1,2,3,4,5 --jobs 3`). The runs
 
 Largest shift -0.249 dB against the 0.3 dB aim.
 
-Every shift is within the 0.3 dB aim. The held code leaves up to 55.6 nA of residue (seed 5, the -40 C code at 85 C), because the offset current of some samples moves by up to three steps over the range. In the three runs at -40 C with the 85 C code forced (seeds 3 to 5) the loop locked with v0 negative, in the polarity opposite to the kick, while every other run locked positive. The cause is not yet known, and the Q of those runs is that of the other polarity.
+Every shift is within the 0.3 dB aim. The held code leaves up to 55.6 nA of residue (seed 5, the -40 C code at 85 C), because the offset current of some samples moves by up to three steps over the range. In three runs at -40 C (seeds 3 and 4 with the 85 C code forced, and the own search of seed 5) the loop locked with v0 negative, in the polarity opposite to the kick, while every other run locked positive. The cause is not yet known, and the Q of those runs is that of the other polarity.
