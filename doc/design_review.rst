@@ -50,7 +50,8 @@ A row marked *not run yet* has no result so far.
        the logic with the comparator before KICK (see R3-2).
      - The project row q_mismatch (qmis bench, 30 samples at tt, whole macro from EN through the
        search): -3.17 dB to -2.64 dB, sigma 0.150 dB, residue sigma 9.3 nA. Q in both lock
-       polarities is *not run yet* and stays in signoff/pending (offset_trim_records).
+       polarities (doc/offset-trim.md, samples 1 to 10 only): -2.87 dB and -2.91 dB mean, at most
+       0.21 dB apart per sample; samples 11 to 30 stay in signoff/pending.
    * - DR-5
      - The loop nulls the master's chord conductance over ±v0, while the slaves work at small
        signal, so the slaves are left negative and Q rises.
@@ -221,8 +222,10 @@ A row marked *not run yet* has no result so far.
      - Each bit is decided 16 cycles after AZ opens; the comparator is 48 ns at 25 mV.
      - ``make ctrl-counts`` at 50 MHz with a comparator model that shows the opposite decision for
        185 ns after AZ opens: every search ends within half a step. benches/blocks/qloop_otrim.sp
-       searches four known offsets on transistors with 50 MHz timing. A whole-macro search at
-       50 MHz is *not run yet*.
+       searches four known offsets on transistors with 50 MHz timing. The whole-macro search at
+       50 MHz (doc/offset-trim.md) ends within 7.4 nA for +137 nA, but at -22.4 nA for -411 nA,
+       where one bit went the wrong way with about 12 nA of residue; 20 MHz gives the same codes,
+       so the wait is not the cause. The miss is listed in signoff/pending.
    * - R4-4
      - The Q budget did not close.
      - serious
@@ -235,5 +238,7 @@ A row marked *not run yet* has no result so far.
      - The DAC's unit is the Vgs of a weak-inversion NMOS over an rppd, which falls with
        temperature as the master's offset current does.
      - benches/blocks/qloop_otrim.sp: referred to the master's input, the step moves 6.0% from
-       -40 C to 85 C, against 54% for a PTAT unit. The held-code record on the whole macro is
-       *not run yet* (signoff/pending).
+       -40 C to 85 C, against 54% for a PTAT unit. The held-code record on the whole macro
+       (doc/offset-trim.md, 5 seeds): Q moves by 0.249 dB at most with the code from the other end
+       of the range, within the 0.3 dB aim. Three of its eight runs at -40 C locked in the polarity
+       opposite to the kick, which is not understood and is listed in signoff/pending.

@@ -77,6 +77,7 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner with the core extracted (about 23 minutes on 8 cores). CI also runs signoff/kriq_core.toml. |
 | `make dac-curve`, `make headroom` | Records: the cutoff at all 16 codes at tt, and the transconductor's headroom at codes 0 and 15. |
 | `make blocks` | The Q-loop and correction-loop block benches at tt: comparator, Gm cell, loop lock, offset DAC and search timing, correction amplifier offset. |
+| `make offset-records` | Records of the offset trim on the whole macro, outside CI: Q in both lock polarities, a search at 50 MHz with a known offset, and the code held across temperature (about 2 hours on 3 cores; results in doc/offset-trim.md). |
 | `make crossings` | The shortest benches at the crossings of the ranges and at codes 0 and 15, outside CI (about 25 minutes; results in doc/crossings.md). |
 | `make sim-gates` | The system bench with the logic as its transistors, outside CI (hours a corner). |
 
