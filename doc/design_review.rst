@@ -6,8 +6,9 @@ concrete cases through it. A second reading of the plan added cases R2-1 to R2-3
 was then reviewed by simulation and reading (R3-1 to R3-10), and the revised plan by reading
 (R4-1 to R4-5). Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Unless a row names another run, figures come from
-``signoff run signoff/kriq.toml`` on revision 0f0763e (2026-12-22), with kriq_core simulated
-from its extracted layout and the other blocks from their schematics with estimated wire loads.
+``signoff run signoff/kriq.toml`` in the run of .ci/run on a clean clone of revision 7a37f75
+(2026-12-22), with kriq_core simulated from its extracted layout and the other blocks from
+their schematics with estimated wire loads.
 A row marked *not run yet* has no result so far.
 
 .. list-table::
@@ -25,7 +26,7 @@ A row marked *not run yet* has no result so far.
      - blocking
      - g5/gm1 = 0.73 (M5 at 8.8u against M1's 12u, same L and Vgs).
      - The loop bench prints cm_loop_gain, the passive loop's gain with the correction loops'
-       gates held: 0.415 at tt, 0.445 at ss_cold, 0.394 at ff_hot (revision 8a9257d). The cmfb
+       gates held: 0.415 at tt, 0.445 at ss_cold, 0.394 at ff_hot. The cmfb
        bench steps the input common mode by 10 mV in a transient with the correction loops
        working (R3-1).
    * - DR-2
@@ -59,7 +60,7 @@ A row marked *not run yet* has no result so far.
      - v0 near 50 mV, and C2/C1 set below 2 so that Q is Butterworth at the lock point.
      - The loop bench prints the master's chord and a slave's small-signal conductance at lock:
        0 uS and -13.6 uS at tt, 0 uS and -16.4 uS at ss_cold, 0 uS and -11.4 uS at ff_hot
-       (revision 8a9257d). C1 and C2 are sized for that residue, and the q_gain row is met at all
+       (loop bench). C1 and C2 are sized for that residue, and the q_gain row is met at all
        three corners (-2.92, -3.36, -2.45 dB).
    * - DR-6
      - A linear DAC cannot give both ±26% and 3.3% steps where fc goes as I^0.5 to I^0.62.
@@ -160,7 +161,7 @@ A row marked *not run yet* has no result so far.
        was really 0.29.
      - moderate
      - The loop bench measures gd and uses s² + (gd/C1q + a·R2)·s + a/C2q.
-     - Loop bench (revision 8a9257d): gd 8.3, 12.7 and 5.5 uS, loop Q with the drawn R2 0.33, 0.24
+     - Loop bench: gd 8.3, 12.7 and 5.5 uS, loop Q with the drawn R2 0.33, 0.24
        and 0.43, R2 for a loop Q of 1/2 12.4 kohm, none (gd alone overdamps), 23.8 kohm at tt,
        ss_cold and ff_hot. R2 and C2q are read from the branch behind VQ at two frequencies, with
        known-answer tests in tests/test_trim.py.
@@ -182,8 +183,8 @@ A row marked *not run yet* has no result so far.
      - ``make sim`` stopped at its plot on a machine without matplotlib.
      - moderate
      - requirements.txt, installed by ``make sim``, ``make test`` and CI.
-     - The closing CI run on a clean clone (doc/runtimes.md). A machine without the packages at
-       all was *not tried*.
+     - The CI run on a clean clone with an empty HOME (doc/runtimes.md), on a machine that already
+       had the packages, so a machine without them at all was *not tried*.
    * - R3-9
      - HD3 was -40.8 dBc at ss_cold against -40 dBc, and fell to -35.6 dBc once the correction
        loops held N1 at the master's common mode.

@@ -21,7 +21,7 @@ CLK, RST_N, EN ─► kriq_ctrl ─► PD_N, AZ, OTRIM, QEN, KICK (kriq_qstart),
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kriq.toml` on revision 0f0763e on 2026-12-22 (the R2 row from the loop bench of revision 8a9257d), with kriq_core simulated from its extracted layout and every other block from its schematic with estimated wire loads, and with the logic running in Icarus through d_cosim. The closing CI run on a clean clone is named in doc/runtimes.md. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. Rows that are not yet met or not yet built are listed in signoff/pending.
+Every figure below comes from `signoff run signoff/kriq.toml` in a run of .ci/run on a clean clone of revision 7a37f75 on 2026-12-22 (later commits changed documents only), with kriq_core simulated from its extracted layout and every other block from its schematic with estimated wire loads, and with the logic running in Icarus through d_cosim. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. Rows that are not yet met or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from `signoff run signoff/kriq.toml` on revision 0f0763
 | Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac |
 | 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac |
 
-The drawn core alone, with its bias, VQ and the correction loops' gates set by servos in benches/core_acq.sp, gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml`, revision 0f0763e), with zero DRC errors and an LVS match.
+The drawn core alone, with its bias, VQ and the correction loops' gates set by servos in benches/core_acq.sp, gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml` in the same CI run), with zero DRC errors and an LVS match.
 
 ![Start-up and two-tone window at tt](doc/system_tt.png)
 
@@ -74,7 +74,7 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | `make sim` | The main job: the whole macro at tt with its logic, from EN through the offset search, the two-tone window and the reference step. It prints the figures and writes build/plots/system_tt.png. |
 | `make test` | The tests: the measurement, trim, loop, correction-loop and mismatch code, the logic netlist generator, and the logic's counts and offset search at 10 MHz and 50 MHz in Icarus. |
 | `make layout` | Draws the core into build/gds/kriq_core.gds. |
-| `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner with the core extracted (about 23 minutes on 8 cores). CI also runs signoff/kriq_core.toml. |
+| `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner with the core extracted (about 29 minutes on 8 cores). CI also runs signoff/kriq_core.toml. |
 | `make dac-curve`, `make headroom` | Records: the cutoff at all 16 codes at tt, and the transconductor's headroom at codes 0 and 15. |
 | `make blocks` | The Q-loop and correction-loop block benches at tt: comparator, Gm cell, loop lock, offset DAC and search timing, correction amplifier offset. |
 | `make offset-records` | Records of the offset trim on the whole macro, outside CI: Q in both lock polarities, a search at 50 MHz with a known offset, and the code held across temperature (about 2 hours on 3 cores; results in doc/offset-trim.md). |

@@ -19,3 +19,5 @@ Wall-clock times of each bench at each corner inside `signoff run signoff/kriq.t
 The spec check of that run took 1307 s and the planted fault (swapped C1 and C2, q_gain at every corner) 50 s. `signoff run signoff/kriq_core.toml` takes about 30 s: DRC 13 s, LVS and extraction 2 s, the core's acq bench at three corners 5 s and the layout fault 4 s.
 
 With the first cut's logic as its 994 transistors, the system bench at tt reached 2.4 us of simulated time in 11 minutes of CPU and then stopped on "timestep too small", which is why the logic runs in Icarus. The logic now has 1960 transistors.
+
+The run of .ci/run on a clean clone of revision 7a37f75 with an empty HOME took 1783 s on this machine's 8 cores: 6 s to install and check the tools, 2 s to build the logic and draw the core, 28 s for `make test` (243 pytest cases and the count runs at 10 MHz and 50 MHz), 1668 s for the spec check of `signoff run signoff/kriq.toml` and 60 s for its planted fault, and 17 s for `signoff run signoff/kriq_core.toml`. In that run the system bench took 358 s at tt, 404 s at ss_cold and 452 s at ff_hot, and a qmis sample 199 s to 348 s. .ci/run prints its own total as "CI time" in its last lines.
