@@ -15,10 +15,12 @@ from kriq_measure import MeasureError, mean, read_wrdata  # noqa: E402
 from kriq_trim import BenchError, fixture_text, header_at, need_env, run_deck  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
-T_STEP = 16e-6
-T_END = 30e-6
-BEFORE = (15e-6, 16e-6)
-FINAL = (28e-6, 30e-6)
+# The correction loops recover from start-up by about 22 us (OUT is still
+# 3.7 mV off the master at 15 us at ss_cold), so the step comes at 26 us.
+T_STEP = 26e-6
+T_END = 40e-6
+BEFORE = (25e-6, 26e-6)
+FINAL = (38e-6, 40e-6)
 LOOPS = ("n1", "out")
 
 

@@ -131,8 +131,9 @@ A row marked *not run yet* has no result so far.
        referenced to the master's sensed common mode, driving the fourth PMOS finger of each slave
        (M8, M9). The master and the replica carry the same fingers on VFREQ.
      - Project rows on the cmfb bench at every corner. cm_q_shift: 0.035, 0.050, 0.031 dB (met).
-       cm_phase_margin: 85.9, 90.6, 80.7 deg (met). cm_step: 7.8%, 0.2%, 18.6% against 10%, missed
-       at ff_hot after three recorded attempts (design notes) and listed in signoff/pending.
+       cm_phase_margin: 85.9, 90.6, 80.7 deg (met). cm_step, with the step at 26 us after the loops
+       have recovered (cmfb bench after revision 7a37f75): 11.1%, 6.9%, 18.3% against 10%, missed
+       at tt and ff_hot after three recorded attempts (design notes), listed in signoff/pending.
    * - R3-2
      - Over 30 mismatch samples the gain at f0 was -3.39 dB mean and 0.90 dB sigma, with 6 of 30
        outside the row, mostly from the master's offset current (165 nA sigma).

@@ -40,10 +40,12 @@ Every figure below comes from `signoff run signoff/kriq.toml` in a run of .ci/ru
 | Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 159 uV | 133 uV | 184 uV | noise |
 | Q over 30 mismatch samples from EN through the search (project row) | -4.5 dB to -1.5 dB | -3.17 dB to -2.64 dB, sigma 0.150 dB | | | qmis at tt |
 | Q shift at VCM ± 10 mV (project row) | 0.5 dB | 0.035 dB | 0.050 dB | 0.031 dB | cmfb |
-| Overshoot of a 10 mV common-mode step (project row) | 10% | 7.8% | 0.2% | 18.6% (missed, pending) | cmfb |
+| Overshoot of a 10 mV common-mode step (project row) | 10% | 11.1% (missed, pending) | 6.9% | 18.3% (missed, pending) | cmfb, revision after 7a37f75 (see below) |
 | Phase margin of the correction loops (project row) | 60 deg | 85.9 deg | 90.6 deg | 80.7 deg | cmfb |
 | Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac |
 | 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac |
+
+The common-mode step row comes from `signoff sim signoff/kriq.toml cmfb` at each corner on the commit after the CI run, which moved the step from 16 us to 26 us, after the correction loops have recovered from start-up. The CI run's figures (7.8%, 0.2%, 18.6%) were taken on a baseline still recovering. .ci/run was not run again after that commit.
 
 The drawn core alone, with its bias, VQ and the correction loops' gates set by servos in benches/core_acq.sp, gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml` in the same CI run), with zero DRC errors and an LVS match.
 

@@ -32,7 +32,7 @@ Every figure below comes from `make crossings` on revision 485ac6b (2026-12-22),
 | Power (system) | 0.45 mW at tt only | 0.195 mW | 0.531 mW | 0.197 mW | 0.668 mW |
 | Offset code found (system) | | 32 | 31 | 32 | 32 |
 
-Every block keeps working at every crossing. The only row missed is the project's own common-mode step row, at ff_hot_low (16.3%) and ss_cold_bcs (36.8%), which is listed in signoff/pending with its miss at ff_hot. The trim row holds at every crossing because it is judged at 27 C and 1.2 V, where the crossings differ only in their passives. The power row is the specification's at typical only, so the figures at the other corners are recorded, not judged.
+The common-mode step at the crossings was applied at 16 us, while the correction loops were still recovering from start-up, so those overshoot figures are not comparable with the cmfb bench's present ones (step at 26 us). Every block keeps working at every crossing. The only row missed is the project's own common-mode step row, at ff_hot_low (16.3%) and ss_cold_bcs (36.8%), which is listed in signoff/pending with its miss at ff_hot. The trim row holds at every crossing because it is judged at 27 C and 1.2 V, where the crossings differ only in their passives. The power row is the specification's at typical only, so the figures at the other corners are recorded, not judged.
 
 ## Code extremes
 

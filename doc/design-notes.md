@@ -232,3 +232,7 @@ The first temperature record ran the qmis bench's transient (VQ read from 16 us 
 ## A code found at one temperature held at the other
 
 In the same record (tt process, mismatch seeds 1 to 5, whole macro from EN, kriq_core extracted and the other blocks schematic), seeds 1 and 2 find the same code at -40 C and 85 C, and seeds 3 to 5 codes that differ by one to three steps. The largest shift of Q is -0.249 dB (seed 3, the 85 C code held at -40 C, -40.2 nA of residue), within the 0.3 dB aim, and the largest residue left by a held code is -55.6 nA (seed 5, the -40 C code at 85 C, +0.193 dB). Three runs at -40 C (seeds 3 and 4 with the 85 C code forced, and the own search of seed 5) locked with v0 negative, opposite to the kick, which no other run did. The cause is not yet known.
+
+## Common-mode step inside the start-up recovery
+
+The cmfb bench stepped the input common mode at 16 us, but the correction loops recover from start-up only by about 22 us: OUT was still 3.7 mV off the master's common mode and falling at 14 us to 16 us at ss_cold (cmfb bench, CI run of revision 7a37f75). The overshoot was therefore read on a moving baseline, which gave 7.8% at tt, 0.2% at ss_cold and 18.6% at ff_hot. The step now comes at 26 us and the final value is taken from 38 us to 40 us, which gives 11.1% at tt, 6.9% at ss_cold and 18.3% at ff_hot (cmfb bench, extracted core), so the row is missed at tt as well as at ff_hot.
