@@ -6,7 +6,7 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks layout crossings offset-records clean
+.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks layout crossings offset-records trim linearity clean
 
 # Icarus build of the logic for d_cosim, which needs a timescale
 logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
@@ -60,6 +60,16 @@ crossings: logic layout
 # Offset trim records: both lock polarities, a 50 MHz search and the code held across temperature, outside CI
 offset-records: logic layout
 	$(PYTHON) benches/records/offset_trim.py all
+
+# Trim procedure on the model at every corner and on the extracted core at each
+# process corner, outside CI; writes doc/trim.md
+trim: logic layout python-packages
+	$(PYTHON) benches/records/model_records.py trim
+
+# HD2 and HD3 of the model over amplitude and frequency at every corner, with the
+# hd3 bench's point beside it, outside CI; writes doc/linearity.md
+linearity: logic layout python-packages
+	$(PYTHON) benches/records/model_records.py linearity
 
 # Whole macro with the logic as transistors, outside CI (hours a corner)
 sim-gates: logic

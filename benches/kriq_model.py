@@ -9,6 +9,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
@@ -18,6 +20,9 @@ import kriq_extract  # noqa: E402
 MODEL_SOURCES = ["model/kriq_model.sv", "model/kriq_model_tb.sv"]
 CODE = 8
 MODEL_LINE = re.compile(r"^(model_[a-z0-9_]+) = (\S+)$")
+AMPLITUDES = [0.01, 0.03, 0.1, 0.2, 0.3]
+FREQUENCIES = [1e5, 3e5, 1e6, 3e6, 10e6]
+TONE_LINE = re.compile(r"^tone (\d+) (\S+) (\S+)$")
 
 
 def compile_model(folder):
@@ -66,6 +71,44 @@ def cutoff_error_pct(model_hz, transistor_hz):
     return (model_hz - transistor_hz) / transistor_hz * 100
 
 
+def harmonics(samples, periods):
+    """Amplitudes of harmonics 1 to 3 of a record that spans whole periods."""
+    samples = np.asarray(samples, dtype=float)
+    if periods < 1 or samples.size < 8 * periods or samples.size % periods:
+        raise BenchError(f"a record of {samples.size} points over {periods} periods")
+    if not np.all(np.isfinite(samples)):
+        raise BenchError("a record holds a value that is not finite")
+    spectrum = np.fft.rfft(samples) * 2 / samples.size
+    return [abs(spectrum[periods * harmonic]) for harmonic in (1, 2, 3)]
+
+
+def distortion_dbc(amplitudes):
+    """HD2 and HD3 in dB below the fundamental."""
+    fundamental, second, third = amplitudes
+    if fundamental <= 0:
+        raise BenchError("the record has no fundamental")
+    floor = 1e-15
+    return (20 * math.log10(max(second, floor) / fundamental),
+            20 * math.log10(max(third, floor) / fundamental))
+
+
+def read_record(path):
+    """A tone record: its header line and one output value a line."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    header = re.match(r"^# amplitude (\S+) frequency (\S+) periods (\d+) points (\d+)$", lines[0] if lines else "")
+    if not header:
+        raise BenchError(f"{path.name} has no header line")
+    try:
+        values = [float(line) for line in lines[1:]]
+    except ValueError:
+        raise BenchError(f"{path.name} has an unparsed line")
+    if len(values) != int(header.group(4)):
+        raise BenchError(f"{path.name} has {len(values)} points, {header.group(4)} expected")
+    return float(header.group(1)), float(header.group(2)), int(header.group(3)), values
+
+
 def command_model(args):
     header = header_at(need_env("SIGNOFF_HEADER"))
     netlist = need_env("SIGNOFF_NETLIST")
@@ -97,12 +140,62 @@ def command_model(args):
     print(f"fc_err_pct = {abs(error):.3f}")
 
 
+def model_at(header, netlist, folder, label):
+    """Parameters from block runs under this header, and the model built."""
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner") + label
+    sub = folder / f"blocks{label}"
+    sub.mkdir(exist_ok=True)
+    params = folder / f"kriq_params{label}.txt"
+    kriq_extract.write_params(params, *kriq_extract.extract(header, netlist, sub, jobs=3), corner)
+    return params
+
+
+def command_trim(args):
+    """Trim search on the model at the corner, and at 27 C and 1.2 V."""
+    header_file = need_env("SIGNOFF_HEADER")
+    netlist = need_env("SIGNOFF_NETLIST")
+    folder = pathlib.Path(need_env("SIGNOFF_DIR"))
+    target = compile_model(folder)
+    for label, header in (("", header_at(header_file)), ("_27c_1v2", header_at(header_file, temp=27, vdd=1.2))):
+        params = model_at(header, netlist, folder, label)
+        figures = run_model(target, params, folder, ["+mode=trim"], f"model_trim{label}")
+        for name in ("model_code_trimmed", "model_fc_trimmed_hz"):
+            if name not in figures:
+                raise BenchError(f"the model printed no {name}")
+        print(f"code{label} = {int(figures['model_code_trimmed'])}")
+        print(f"fc{label}_mhz = {figures['model_fc_trimmed_hz'] / 1e6:.4f}")
+
+
+def command_linearity(args):
+    """HD2 and HD3 of the model over amplitude and frequency at code 8."""
+    header = header_at(need_env("SIGNOFF_HEADER"))
+    netlist = need_env("SIGNOFF_NETLIST")
+    folder = pathlib.Path(need_env("SIGNOFF_DIR"))
+    target = compile_model(folder)
+    params = model_at(header, netlist, folder, "")
+    tones = folder / "tones.txt"
+    tones.write_text("".join(f"{amplitude:g} {frequency:g}\n" for amplitude in AMPLITUDES
+                             for frequency in FREQUENCIES))
+    run_model(target, params, folder, ["+mode=tones", f"+code={CODE}", f"+tones={tones}"], "model_tones")
+    output = (folder / "model_tones.log").read_text()
+    indices = [int(match.group(1)) for match in map(TONE_LINE.match, output.splitlines()) if match]
+    if len(indices) != len(AMPLITUDES) * len(FREQUENCIES):
+        raise BenchError(f"the model ran {len(indices)} tones of {len(AMPLITUDES) * len(FREQUENCIES)}")
+    for index in indices:
+        amplitude, frequency, periods, values = read_record(folder / f"tone_{index:03d}.txt")
+        hd2, hd3 = distortion_dbc(harmonics(values, periods))
+        tag = f"{amplitude * 1e3:g}mv_{frequency / 1e6:.3g}mhz".replace(".", "p")
+        print(f"hd2_{tag}_dbc = {hd2:.2f}")
+        print(f"hd3_{tag}_dbc = {hd3:.2f}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="KRIQ model bench (run by signoff)")
-    parser.add_argument("bench", choices=["model"])
+    parser = argparse.ArgumentParser(description="KRIQ model benches (run by signoff)")
+    parser.add_argument("bench", choices=["model", "trim", "linearity"])
     args = parser.parse_args(argv)
+    commands = {"model": command_model, "trim": command_trim, "linearity": command_linearity}
     try:
-        command_model(args)
+        commands[args.bench](args)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"kriq_model: {error}", file=sys.stderr)
         return 1

@@ -475,6 +475,10 @@ def extract(header, netlist, folder, jobs=JOBS):
     params.update(sense)
     params["load_f"] = LOAD_F
     params["vq_bias"] = VQ_BIAS
+    supply = re.search(r"^\.param vdd=(\S+)$", header, flags=re.M)
+    if not supply:
+        raise BenchError("the header has no vdd line")
+    params["vdd"] = float(supply.group(1))
     params["vq_min"], params["vq_max"], params["vq_step"] = VQ_GRID
     params["v_step"] = V_GRID[2]
     params["v_points"] = len(grid(*V_GRID))

@@ -46,7 +46,7 @@ module kriq_model #(
   int  vq_points, v_points;
   real cmp_offset, cmp_delay_rise, cmp_delay_fall;
   real gmq, gmq_zero, gmq_max, gmq_min;
-  real iq, g_vq, vq_bias;
+  real iq, g_vq, vq_bias, vdd;
   real odac_unit, odac_half, kick_current, az_ohm;
   real offset_current;
 
@@ -149,6 +149,7 @@ module kriq_model #(
     iq = par("iq_a");
     g_vq = par("g_vq_s");
     vq_bias = par("vq_bias");
+    vdd = par("vdd");
     odac_unit = par("odac_unit_a");
     odac_half = par("odac_half_a");
     kick_current = par("kick_a");
@@ -327,9 +328,11 @@ module kriq_model #(
       end else begin
         step(STEP_NS * 1e-9);
 
-        // master outputs stop at the rails
+        // master outputs and VQ stop at the rails
         if (vm > 0.6) vm = 0.6;
         if (vm < -0.6) vm = -0.6;
+        if (vq > vdd) vq = vdd;
+        if (vq < 0.0) vq = 0.0;
 
         // presets hold VQ and C2q at VSS until QEN
         if (qen !== 1'b1) begin

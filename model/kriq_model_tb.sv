@@ -1,9 +1,10 @@
 // KRIQ model testbench: cutoff, trim search and tones
 `timescale 1ns/1ps
 
-module kriq_model_tb;
+module kriq_model_tb #(
+  parameter real STEP_NS = 0.25
+);
 
-  localparam real STEP_NS = 0.25;
   localparam real PI = 3.14159265358979;
   localparam real TARGET_DB = -3.0;
   localparam real SMALL_V = 2e-3;
@@ -25,6 +26,7 @@ module kriq_model_tb;
   real acc_s [1:3];
   real acc_dc;
   int  samples;
+  int  record_fd, record_every;
 
   initial begin
     dc_in = 0.0;
@@ -32,6 +34,8 @@ module kriq_model_tb;
     tone_freq = 1e6;
     tone_start = 0.0;
     measuring = 1'b0;
+    record_fd = 0;
+    record_every = 1;
     inp = 0.0;
     inn = 0.0;
     forever begin
@@ -48,16 +52,25 @@ module kriq_model_tb;
           acc_c[h] += vout * $cos(2 * PI * h * tone_freq * (t - tone_start));
           acc_s[h] += vout * $sin(2 * PI * h * tone_freq * (t - tone_start));
         end
+        if (record_fd != 0 && samples % record_every == 0)
+          $fdisplay(record_fd, "%.9e", vout);
         samples++;
       end
     end
   end
 
-  // Snap a frequency so that one period is a whole number of steps
-  function automatic real coherent(input real freq);
-    int steps;
-    steps = int'($floor(1.0 / (freq * STEP_NS * 1e-9) + 0.5));
-    return 1.0 / (steps * STEP_NS * 1e-9);
+  // Snap a frequency so that one period is a whole number of blocks of steps:
+  // one step for a gain, and the 64 points a period that a record keeps
+  localparam int RECORD_POINTS = 64;
+
+  function automatic int period_steps(input real freq, input int block);
+    int blocks;
+    blocks = int'($floor(1.0 / (freq * STEP_NS * 1e-9 * block) + 0.5));
+    return (blocks < 1 ? 1 : blocks) * block;
+  endfunction
+
+  function automatic real coherent(input real freq, input int block);
+    return 1.0 / (period_steps(freq, block) * STEP_NS * 1e-9);
   endfunction
 
   task automatic wait_seconds(input real seconds);
@@ -86,17 +99,19 @@ module kriq_model_tb;
     gain = (high - low) / (2 * SMALL_V);
   endtask
 
-  // Harmonics 1 to 3 of one tone over whole periods, after settling
+  // Harmonics 1 to 3 of one tone over whole periods, after at least 1 us and
+  // one period of settling; a record keeps 64 points a period
   real amplitude [1:3];
   real phase;
 
-  task automatic tone(input real amp, input real freq);
+  task automatic tone(input real amp, input real freq, input string record);
     real period;
-    int  settle_periods, periods;
-    tone_freq = coherent(freq);
+    int  settle_periods, periods, block;
+    block = record != "" ? RECORD_POINTS : 1;
+    tone_freq = coherent(freq, block);
     period = 1.0 / tone_freq;
-    settle_periods = int'($ceil(1e-6 / period)) > 4 ? int'($ceil(1e-6 / period)) : 4;
-    periods = int'($ceil(1e-6 / period)) > 4 ? int'($ceil(1e-6 / period)) : 4;
+    settle_periods = int'($ceil(1e-6 / period));
+    periods = 2 * settle_periods;
     dc_in = 0.0;
     tone_start = $realtime * 1e-9;
     tone_amp = amp;
@@ -106,9 +121,21 @@ module kriq_model_tb;
       acc_s[h] = 0.0;
     end
     samples = 0;
+    if (record != "") begin
+      record_fd = $fopen(record, "w");
+      if (record_fd == 0)
+        $fatal(1, "kriq_model_tb: cannot write %s", record);
+      record_every = period_steps(freq, block) / RECORD_POINTS;
+      $fdisplay(record_fd, "# amplitude %.9e frequency %.9e periods %0d points %0d", amp, tone_freq, periods,
+                periods * RECORD_POINTS);
+    end
     measuring = 1'b1;
     wait_seconds(periods * period);
     measuring = 1'b0;
+    if (record_fd != 0) begin
+      $fclose(record_fd);
+      record_fd = 0;
+    end
     tone_amp = 0.0;
     for (int h = 1; h <= 3; h++)
       amplitude[h] = 2.0 / samples * $sqrt(acc_c[h] ** 2 + acc_s[h] ** 2);
@@ -121,7 +148,7 @@ module kriq_model_tb;
 
   // Gain of a small tone relative to the DC gain, in dB
   task automatic relative_gain(input real freq, input real gain_dc, output real gain_db);
-    tone(SMALL_V, freq);
+    tone(SMALL_V, freq, "");
     gain_db = db(amplitude[1] / SMALL_V / gain_dc);
   endtask
 
@@ -140,6 +167,8 @@ module kriq_model_tb;
   endtask
 
   // Start-up as the transistor benches run it: PD_N, then KICK and QEN
+  real settle, relock;
+
   task automatic start_up(input int code);
     trim = code;
     otrim = 6'd32;
@@ -153,7 +182,7 @@ module kriq_model_tb;
       qen = 1'b1;
     end
     #400 kick = 1'b0;
-    #13900;
+    wait_seconds(settle - 2.1e-6);
   endtask
 
   // Cutoff at one code, with the loop settled
@@ -171,10 +200,16 @@ module kriq_model_tb;
   endtask
 
   // Trim search on the 10 MHz gain, as benches/kriq_trim.py runs it
+  real gains [0:15];
+  bit  seen [0:15];
+
+  function automatic real distance(input real gain);
+    return gain > TARGET_DB ? gain - TARGET_DB : TARGET_DB - gain;
+  endfunction
+
   task automatic run_trim();
-    real gains [0:15];
-    bit  seen [0:15];
     int  low, high, middle, best;
+    real gain;
     real gain_dc, f3;
     for (int code = 0; code < 16; code++) seen[code] = 0;
     start_up(8);
@@ -184,9 +219,10 @@ module kriq_model_tb;
       middle = (low + high) / 2;
       if (!seen[middle]) begin
         trim = middle;
-        wait_seconds(12e-6);
+        wait_seconds(relock);
         dc_gain(gain_dc);
-        relative_gain(10e6, gain_dc, gains[middle]);
+        relative_gain(10e6, gain_dc, gain);
+        gains[middle] = gain;
         seen[middle] = 1;
         $display("model code %0d: gain at 10 MHz %.3f dB, VQ %.4f V", middle, gains[middle], vq);
       end
@@ -197,18 +233,19 @@ module kriq_model_tb;
     if (low > 0) begin
       if (!seen[low - 1]) begin
         trim = low - 1;
-        wait_seconds(12e-6);
+        wait_seconds(relock);
         dc_gain(gain_dc);
-        relative_gain(10e6, gain_dc, gains[low - 1]);
+        relative_gain(10e6, gain_dc, gain);
+        gains[low - 1] = gain;
         seen[low - 1] = 1;
       end
 
       // nearer of the two codes, a tie to the lower
-      if (low > 15 || $abs(gains[low - 1] - TARGET_DB) <= $abs(gains[low] - TARGET_DB))
+      if (low > 15 || distance(gains[low - 1]) <= distance(gains[low]))
         best = low - 1;
     end
     trim = best;
-    wait_seconds(12e-6);
+    wait_seconds(relock);
     dc_gain(gain_dc);
     cutoff(gain_dc, f3);
     $display("model_code_trimmed = %0d", best);
@@ -220,6 +257,7 @@ module kriq_model_tb;
     string path, line;
     int    fd, count;
     real   amp, freq, gain_dc;
+    int    index;
     if (!$value$plusargs("tones=%s", path))
       $fatal(1, "kriq_model_tb: no +tones=FILE");
     fd = $fopen(path, "r");
@@ -227,15 +265,17 @@ module kriq_model_tb;
       $fatal(1, "kriq_model_tb: cannot open %s", path);
     start_up(code);
     dc_gain(gain_dc);
+    $display("model_dc_gain = %.6f", gain_dc);
+    index = 0;
     while ($fgets(line, fd)) begin
       if (line.len() <= 1 || line.substr(0, 0) == "#")
         continue;
       count = $sscanf(line, "%g %g", amp, freq);
       if (count != 2)
         $fatal(1, "kriq_model_tb: unparsed tone line: %s", line);
-      tone(amp, freq);
-      $display("tone %.6e %.6e %.6e %.6e %.6e %.6e", amp, tone_freq, amplitude[1], amplitude[2],
-               amplitude[3], gain_dc);
+      tone(amp, freq, $sformatf("tone_%03d.txt", index));
+      $display("tone %0d %.6e %.6e", index, amp, tone_freq);
+      index++;
     end
     $fclose(fd);
   endtask
@@ -253,6 +293,12 @@ module kriq_model_tb;
       $fatal(1, "kriq_model_tb: no +mode=ac|trim|tones");
     if (!$value$plusargs("code=%d", code))
       code = 8;
+    if (!$value$plusargs("settle_us=%g", settle))
+      settle = 16.0;
+    settle = settle * 1e-6;
+    if (!$value$plusargs("relock_us=%g", relock))
+      relock = 12.0;
+    relock = relock * 1e-6;
     if (mode == "ac")
       run_ac(code);
     else if (mode == "trim")
