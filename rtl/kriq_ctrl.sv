@@ -37,8 +37,7 @@ module kriq_ctrl (
 
     logic                   clear_n;
     logic                   en_meta, en_sync;
-    logic                   cmp_meta, cmp_sync, cmp_last;
-    logic                   cmp_flip;
+    logic                   cmp_meta, cmp_sync;
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
     logic [2:0]             bit_index;
@@ -59,25 +58,22 @@ module kriq_ctrl (
             en_sync  <= 1'b0;
             cmp_meta <= 1'b0;
             cmp_sync <= 1'b0;
-            cmp_last <= 1'b0;
         end else begin
             en_meta  <= 1'b1;
             en_sync  <= en_meta;
             cmp_meta <= CMP;
             cmp_sync <= cmp_meta;
-            cmp_last <= cmp_sync;
         end
     end
-
-    assign cmp_flip = cmp_sync != cmp_last;
 
     // Each bit of the search is set, the master's outputs are shorted for
     // ZERO_CYCLES, and the bit is cleared if the synchronised CMP shows MP
     // above MN REGEN_CYCLES after the short opens. The comparator shows its
     // previous decision while the outputs are shorted, so CMP is read only
     // at the end of the wait. KICK and QEN rise on the edge of the last
-    // decision, and READY_DELAY is counted from there; a CMP flip before
-    // READY restarts the count.
+    // decision, and READY_DELAY is counted from there. CMP is not watched
+    // while the loop settles: a loop that settles into a small limit cycle
+    // flips it for good, and READY must still come.
     always_ff @(posedge CLK or negedge clear_n) begin
         if (!clear_n) begin
             state     <= START;
@@ -139,9 +135,7 @@ module kriq_ctrl (
                 end
 
                 SETTLING: begin
-                    if (cmp_flip) begin
-                        count <= '0;
-                    end else if (count == COUNT_WIDTH'(READY_DELAY - 1)) begin
+                    if (count == COUNT_WIDTH'(READY_DELAY - 1)) begin
                         ready_q <= 1'b1;
                         state   <= LOCKED;
                     end else begin

@@ -226,7 +226,7 @@ module counts_tb;
     // flip CMP and return the time the counter sees it
     task automatic flip_cmp();
         CMP = ~CMP;
-        @(dut.cmp_last) t_flip = $realtime;
+        @(dut.cmp_sync) t_flip = $realtime;
     endtask
 
     initial begin
@@ -344,7 +344,7 @@ module counts_tb;
         RST_N = 1'b1;
         measure_search("after RST_N");
 
-        // CMP flip during KICK is ignored, a flip before READY restarts its count
+        // CMP flips during KICK and before READY leave READY's count alone
         start_step("CMP flips");
         drop_en();
         repeat (4) @(posedge CLK);
@@ -359,9 +359,7 @@ module counts_tb;
         #(0.2 * period);
         flip_cmp();
         check_true("CMP flip seen before READY", !READY);
-        measure_ready("CMP flip", t_flip, READY_DELAY);
-        check_int("KICK rise to READY rise with CMP flip (cycles)", cycles(t_kick_rise, t_ready_rise),
-                  READY_DELAY + cycles(t_kick_rise, t_flip));
+        measure_ready("KICK rise with CMP flips", t_kick_rise, READY_DELAY);
 
         // searches over the DAC's range with a stale comparator
         model_on = 1'b1;

@@ -236,3 +236,23 @@ In the same record (tt process, mismatch seeds 1 to 5, whole macro from EN, kriq
 ## Common-mode step inside the start-up recovery
 
 The cmfb bench stepped the input common mode at 16 us, but the correction loops recover from start-up only by about 22 us: OUT was still 3.7 mV off the master's common mode and falling at 14 us to 16 us at ss_cold (cmfb bench, CI run of revision 7a37f75). The overshoot was therefore read on a moving baseline, which gave 7.8% at tt, 0.2% at ss_cold and 18.6% at ff_hot. The step now comes at 26 us and the final value is taken from 38 us to 40 us, which gives 11.1% at tt, 6.9% at ss_cold and 18.3% at ff_hot (cmfb bench, extracted core), so the row is missed at tt as well as at ff_hot.
+
+## Output law as a polynomial
+
+The first model fitted the transconductor's output current with zero input as an odd polynomial in v at each VQ. Over ±0.3 V a fifth-order fit left up to 90 nA of error and a seventh-order fit 25 nA to 50 nA (law deck, tt, schematic). At the master's lock point (v0 near 60 mV) 25 nA moves the chord conductance by about 0.4 uS, and the cutoff moves by about 1% a microsiemens of slave conductance, so the fit alone would have used a third of the model_fc budget. The model now interpolates the measured law on a 10 mV by 25 mV grid of v and VQ, which is exact at the grid points and within about 6 nA between them. The input curve stays a fifth-order polynomial, where the fit is good to a few nanoamperes.
+
+## Model cutoff 10% high, then 4% low
+
+With gm, C1 and C2 from block runs and the slaves' conductance taken from the law at the locked VQ, the model's cutoff at code 8 was 11.25 MHz against the transistors' 10.24 MHz (tt, core extracted), although both locked at the same VQ within 0.7 mV. A two-port run of the macro at the lock point showed why. The correction loops hold N1 and OUT at the master's common mode, which sits 3.3 mV below VCM while the master holds ±v0. To get there, VC rises by 31 mV, and at that common mode each slave's conductance is about 4 uS more positive, while S2 to S4, whose inputs sit at that common mode too, lose 3% of gm. The model now takes the master's common mode from the law run, the slaves' conductance per volt of common mode from a run with the correction gate moved, and gm per volt of input common mode from a run with inputs and outputs 10 mV low (model bench, tt). That left the model 4% low (9.82 MHz). The rest was the gate-drain coupling of S2 and S4 between N1 and OUT (about 25 fF each way, read from the same two-port run) and the sense resistors' 0.41 uS on N1, OUT and the master. With both, the model bench gives -0.99% at tt, -1.7% at ss_cold and -0.5% at ff_hot (model bench, one corner at a time).
+
+## Tone frequencies snapped too coarsely
+
+Snapping every tone to a period of whole 64-step blocks, which the tone records need for an exact DFT, put the cutoff search's tones on a 16 ns grid of periods, so that near 10 MHz only 8.9 MHz and 10.4 MHz could be reached, and a known-answer test of an ideal biquad read 10.42 MHz for 10.00 MHz. Gain tones now snap to whole steps and only recorded tones to 64-step blocks; the test reads within 1%.
+
+## Icarus limits met by the model
+
+Icarus 13 has no associative arrays, no getc and no method calls on a substring, crashed (segmentation fault) when an element of a real array was passed as a task's output, and fails a case statement on a string with a width error. The parameter reader keeps scalar names in a queue and the law tables in flat arrays indexed from each name, the trim search copies each gain through a scalar, and the testbench picks its mode with if and else.
+
+## READY held off by comparator flips
+
+The first logic restarted READY's count of 1536 cycles whenever the synchronised CMP changed after KICK. The logic bench (benches/ctrl, model at tt) toggled the comparator 12 times, 0.9 us apart, from 1 us after KICK at 50 MHz, and READY came 2081 cycles after KICK instead of 1536, past the 30 us settling row. A loop that settles into a small limit cycle, which the ripple row allows, flips CMP for good and would never raise READY. READY is now counted from KICK alone, as the control sequence gives it, and the count run checks that flips during KICK and during the wait leave it at 1536 cycles.
