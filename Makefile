@@ -73,3 +73,8 @@ blocks:
 
 clean:
 	rm -rf build
+
+# Logic bench around the model and the reset test, in Icarus with the model's parameters at tt
+.PHONY: ctrl
+ctrl: layout
+	$(SIGNOFF) sim $(CONFIG) ctrl --corner tt
