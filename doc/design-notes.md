@@ -236,3 +236,7 @@ In the same record (tt process, mismatch seeds 1 to 5, whole macro from EN, kriq
 ## Common-mode step inside the start-up recovery
 
 The cmfb bench stepped the input common mode at 16 us, but the correction loops recover from start-up only by about 22 us: OUT was still 3.7 mV off the master's common mode and falling at 14 us to 16 us at ss_cold (cmfb bench, CI run of revision 7a37f75). The overshoot was therefore read on a moving baseline, which gave 7.8% at tt, 0.2% at ss_cold and 18.6% at ff_hot. The step now comes at 26 us and the final value is taken from 38 us to 40 us, which gives 11.1% at tt, 6.9% at ss_cold and 18.3% at ff_hot (cmfb bench, extracted core), so the row is missed at tt as well as at ff_hot.
+
+## READY waits for the comparator to stop changing
+
+The Control logic section of the architecture gives READY 1536 cycles after KICK, but kriq_ctrl clears its READY counter whenever the synchronised CMP changes after KICK. The ctrl bench (model parameters from block runs at tt, schematic blocks with kriq_core extracted) forces the model's comparator output to change 12 times, 0.9 us apart, from 1 us after KICK at 50 MHz. READY then rises 2081 cycles (41.6 us) after KICK instead of 1536 (30.7 us), that is 1536 cycles after the last change, and beyond the 30 us settling row. A loop with a small limit cycle, which the ripple row allows, would keep READY low for as long as it runs. With a comparator that stays still the logic is right: every other check of the bench passes at 10 MHz, 20 MHz and 50 MHz. The restart is part of the RTL and of the count run in tests/ctrl/counts_tb.sv, so it is not changed here. A fix counts READY from KICK alone, as the table gives it, and changes the count run with it.
