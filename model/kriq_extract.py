@@ -104,6 +104,14 @@ vqs vqs 0 dc {VQ_BIAS}
 xout vcm vcm op on vfreq vqs vfreq vdd 0 kriq_ota
 vfl op on dc 0
 
+* output law with the common mode held at VCM, as the correction loops hold the slaves
+vx vx 0 dc 0
+efp fpf vcm vx 0 0.5
+vfp fpf fp dc 0
+efn fnf vcm vx 0 -0.5
+vfn fnf fn dc 0
+xheld vcm vcm fp fn vfreq vqs vfreq vdd 0 kriq_ota
+
 * input curve, outputs held at VCM
 einp ip vcm vid 0 0.5
 einn in vcm vid 0 -0.5
@@ -142,6 +150,9 @@ echo "iq_a = $&iq_bias"
 dc vfl {v0} {v1} {vs} vqs {vq0} {vq1} {vqs}
 let cm = (v(op)+v(on))/2 - v(vcm)
 wrdata law_out_c{code}.txt i(vfl) cm
+dc vx {v0} {v1} {vs} vqs {vq0} {vq1} {vqs}
+let iheld = (i(vfn) - i(vfp))/2
+wrdata law_held_c{code}.txt iheld
 dc vid {i0} {i1} {is_}
 let id = (i(von) - i(vop))/2
 let idlow = (i(von3) - i(vop3))/2
@@ -169,6 +180,7 @@ def law_of_code(header, netlist, code, folder):
     data = read_columns(folder / f"law_out_c{code}.txt", len(vq) * len(v))
     law = data[:, 1].reshape(len(vq), len(v))
     common = data[:, 3].reshape(len(vq), len(v))
+    held = read_columns(folder / f"law_held_c{code}.txt", len(vq) * len(v))[:, 1].reshape(len(vq), len(v))
     vin = grid(*VIN_GRID)
     curves = read_columns(folder / f"law_in_c{code}.txt", len(vin))
     gm, a3, a5 = fit_input(vin, curves[:, 1])
@@ -183,7 +195,7 @@ def law_of_code(header, netlist, code, folder):
     shift = cm_slave[1] - cm_slave[0]
     if np.any(np.abs(shift) < 1e-4):
         raise BenchError(f"code {code}: the correction gate does not move the common mode")
-    return {"law": law, "common": common, "g_per_cm": (g_slave[1] - g_slave[0]) / shift,
+    return {"law": law, "common": common, "held": held, "g_per_cm": (g_slave[1] - g_slave[0]) / shift,
             "gm": gm, "a3": a3, "a5": a5, "gm_per_cm": (gm - gm_low) / CM_STEP / gm, **figures}
 
 
@@ -501,6 +513,7 @@ def write_params(path, params, tables, corner):
             for column, current in enumerate(currents):
                 lines.append(f"law_c{code:02d}_q{row:02d}_v{column:02d} {current:.9e}")
                 lines.append(f"cmm_c{code:02d}_q{row:02d}_v{column:02d} {law['common'][row][column]:.9e}")
+                lines.append(f"sla_c{code:02d}_q{row:02d}_v{column:02d} {law['held'][row][column]:.9e}")
     path.write_text("\n".join(lines) + "\n")
     print(f"wrote {path} ({len(lines)} lines)", flush=True)
 

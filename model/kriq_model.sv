@@ -29,6 +29,7 @@ module kriq_model #(
   string params_path;
   bit    law_seen [CODES * MAX_POINTS * MAX_POINTS];
   bit    common_seen [CODES * MAX_POINTS * MAX_POINTS];
+  bit    held_seen [CODES * MAX_POINTS * MAX_POINTS];
   bit    g_per_cm_seen [CODES * MAX_POINTS];
 
   // block figures at this corner
@@ -40,6 +41,7 @@ module kriq_model #(
   real vcm [CODES];
   real law [CODES * MAX_POINTS * MAX_POINTS];
   real common [CODES * MAX_POINTS * MAX_POINTS];
+  real held [CODES * MAX_POINTS * MAX_POINTS];
   real g_per_cm [CODES * MAX_POINTS];
   real gm_per_cm [CODES];
   real vq_min, vq_step, v_step;
@@ -80,7 +82,7 @@ module kriq_model #(
       count = $sscanf(line, "%s %g", name, value);
       if (count != 2 || value != value)
         $fatal(1, "kriq_model: %s line %0d is not 'name value': %s", params_path, line_number, line);
-      // tables are named law_cCC_qQQ_vVV, cmm_cCC_qQQ_vVV and gcm_cCC_qQQ
+      // tables are named law_cCC_qQQ_vVV, cmm_cCC_qQQ_vVV, sla_cCC_qQQ_vVV and gcm_cCC_qQQ
       if ((name.len() == 15 || name.len() == 11) && name.substr(3, 4) == "_c" && name.substr(7, 8) == "_q") begin
         part = name.substr(5, 6);
         code = part.atoi();
@@ -100,6 +102,9 @@ module kriq_model #(
         end else if (part == "cmm" && name.len() == 15) begin
           common[law_index(code, q, k)] = value;
           common_seen[law_index(code, q, k)] = 1'b1;
+        end else if (part == "sla" && name.len() == 15) begin
+          held[law_index(code, q, k)] = value;
+          held_seen[law_index(code, q, k)] = 1'b1;
         end else if (part == "gcm" && name.len() == 11) begin
           g_per_cm[code * MAX_POINTS + q] = value;
           g_per_cm_seen[code * MAX_POINTS + q] = 1'b1;
@@ -166,7 +171,8 @@ module kriq_model #(
         if (!g_per_cm_seen[code * MAX_POINTS + q])
           $fatal(1, "kriq_model: gcm_c%02d_q%02d is missing from %s", code, q, params_path);
         for (int k = 0; k < v_points; k++)
-          if (!law_seen[law_index(code, q, k)] || !common_seen[law_index(code, q, k)])
+          if (!law_seen[law_index(code, q, k)] || !common_seen[law_index(code, q, k)]
+              || !held_seen[law_index(code, q, k)])
             $fatal(1, "kriq_model: law point c%02d q%02d v%02d is missing from %s", code, q, k, params_path);
       end
     end
@@ -183,7 +189,9 @@ module kriq_model #(
   endfunction
 
   // Bilinear interpolation of a table in |v| and VQ
-  function automatic real lookup(input bit use_common, input real magnitude, input real vq_now, input int code);
+  localparam int LAW = 0, COMMON = 1, HELD = 2;
+
+  function automatic real lookup(input int which, input real magnitude, input real vq_now, input int code);
     real x, y, fx, fy, low, high;
     int  k, q;
     y = (vq_now - vq_min) / vq_step;
@@ -196,26 +204,40 @@ module kriq_model #(
     k = int'($floor(x));
     if (k > v_points - 2) k = v_points - 2;
     fx = x - k;
-    if (use_common) begin
-      low = common[law_index(code, q, k)] + fx * (common[law_index(code, q, k + 1)] - common[law_index(code, q, k)]);
-      high = common[law_index(code, q + 1, k)]
-             + fx * (common[law_index(code, q + 1, k + 1)] - common[law_index(code, q + 1, k)]);
-    end else begin
-      low = law[law_index(code, q, k)] + fx * (law[law_index(code, q, k + 1)] - law[law_index(code, q, k)]);
-      high = law[law_index(code, q + 1, k)] + fx * (law[law_index(code, q + 1, k + 1)] - law[law_index(code, q + 1, k)]);
-    end
+    case (which)
+      COMMON: begin
+        low = common[law_index(code, q, k)] + fx * (common[law_index(code, q, k + 1)] - common[law_index(code, q, k)]);
+        high = common[law_index(code, q + 1, k)]
+               + fx * (common[law_index(code, q + 1, k + 1)] - common[law_index(code, q + 1, k)]);
+      end
+      HELD: begin
+        low = held[law_index(code, q, k)] + fx * (held[law_index(code, q, k + 1)] - held[law_index(code, q, k)]);
+        high = held[law_index(code, q + 1, k)]
+               + fx * (held[law_index(code, q + 1, k + 1)] - held[law_index(code, q + 1, k)]);
+      end
+      default: begin
+        low = law[law_index(code, q, k)] + fx * (law[law_index(code, q, k + 1)] - law[law_index(code, q, k)]);
+        high = law[law_index(code, q + 1, k)] + fx * (law[law_index(code, q + 1, k + 1)] - law[law_index(code, q + 1, k)]);
+      end
+    endcase
     return low + fy * (high - low);
   endfunction
 
   // Output law i_o(v, VQ): the measured current of a transconductor with zero
   // input into its own outputs, common mode floating, odd in v
   function automatic real i_out(input real v, input real vq_now, input int code);
-    return (v < 0 ? -1.0 : 1.0) * lookup(1'b0, v < 0 ? -v : v, vq_now, code);
+    return (v < 0 ? -1.0 : 1.0) * lookup(LAW, v < 0 ? -v : v, vq_now, code);
+  endfunction
+
+  // Slaves' output law: the same with the common mode held at VCM, as the
+  // correction loops hold it, which leaves out the master's third order
+  function automatic real i_slave(input real v, input real vq_now, input int code);
+    return (v < 0 ? -1.0 : 1.0) * lookup(HELD, v < 0 ? -v : v, vq_now, code);
   endfunction
 
   // Master's common mode, less VCM, even in v
   function automatic real master_common(input real v, input real vq_now, input int code);
-    return lookup(1'b1, v < 0 ? -v : v, vq_now, code);
+    return lookup(COMMON, v < 0 ? -v : v, vq_now, code);
   endfunction
 
   // Slaves' change of conductance a volt of common mode
@@ -261,8 +283,8 @@ module kriq_model #(
       g_shift = slave_g_per_cm(sq, code) * common_shift;
       gm_scale = 1.0 + gm_per_cm[code] * common_shift;
       i1 = i_in(vin, code) + gm_scale * (i_in(-s2, code) + i_in(-s1, code))
-           + 3.0 * (i_out(s1, sq, code) - g_shift * s1) - g_sense_n1 * s1;
-      i2 = gm_scale * i_in(s1, code) + i_out(s2, sq, code) - g_shift * s2 - g_sense_out * s2;
+           + 3.0 * (i_slave(s1, sq, code) - g_shift * s1) - g_sense_n1 * s1;
+      i2 = gm_scale * i_in(s1, code) + i_slave(s2, sq, code) - g_shift * s2 - g_sense_out * s2;
 
       // gate-drain coupling of S2 and S4 between N1 and OUT
       c2_load = c2 + load / 2.0;

@@ -124,6 +124,7 @@ def synthetic_params(path, gm_of_code=lambda code: GM, c1=C1):
             for column in range(31):
                 lines.append(f"law_c{code:02d}_q{row:02d}_v{column:02d} 0")
                 lines.append(f"cmm_c{code:02d}_q{row:02d}_v{column:02d} 0")
+                lines.append(f"sla_c{code:02d}_q{row:02d}_v{column:02d} 0")
     path.write_text("\n".join(lines) + "\n")
     return path
 
