@@ -28,6 +28,7 @@ alter vforce dc = $&v0_signed
 * integrated from 1 kHz to 20 MHz; ngspice gives onoise_total in V rms
 save all
 noise v(outp,outn) vinp dec 50 1k 20meg
+wrdata noise_spectrum.txt noise1.onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
