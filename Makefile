@@ -6,7 +6,7 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks layout crossings offset-records clean
+.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks layout crossings offset-records plots clean
 
 # Icarus build of the logic for d_cosim, which needs a timescale
 logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
@@ -73,3 +73,25 @@ blocks:
 
 clean:
 	rm -rf build
+
+# Datasheet curves, one bench at one corner at a time. signoff sim clears a bench's runs
+# before it starts, so each response corner is copied out before the next.
+PLOT_RUNS := build/plots/runs
+SIM_RUNS := build/signoff
+
+plots: logic layout python-packages
+	mkdir -p $(PLOT_RUNS)
+	git describe --always --dirty > $(PLOT_RUNS)/revision.txt
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(CONFIG) response --corner $$corner || exit 1; \
+		mkdir -p $(PLOT_RUNS)/response/$$corner; \
+		cp $(SIM_RUNS)/kriq.sim.response/spec/response/$$corner/response.txt \
+			$(SIM_RUNS)/kriq.sim.response/spec/response/$$corner/command.log $(PLOT_RUNS)/response/$$corner/ || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) dac --corner tt
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt
+	$(SIGNOFF) sim $(CONFIG) system --corner tt
+	$(PYTHON) doc/plots/plot_response.py $(PLOT_RUNS)/response doc/response.png
+	$(PYTHON) doc/plots/plot_dac.py $(SIM_RUNS)/kriq.sim.dac/spec/dac/tt doc/dac_tt.png
+	$(PYTHON) doc/plots/plot_noise.py $(SIM_RUNS)/kriq.sim.noise/spec/noise/tt doc/noise_tt.png
+	$(PYTHON) doc/plots/plot_startup.py $(SIM_RUNS)/kriq.sim.system/spec/system/tt doc/startup_tt.png
