@@ -92,6 +92,6 @@ plots: logic layout python-packages
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 	$(PYTHON) doc/plots/plot_response.py $(PLOT_RUNS)/response doc/response.png
-	$(PYTHON) doc/plots/plot_dac.py $(SIM_RUNS)/kriq.sim.dac/spec/dac/tt doc/dac_tt.png
+	$(PYTHON) doc/plots/plot_dac.py $(SIM_RUNS)/kriq.sim.dac/spec/dac/tt_temp_27_vdd_1.2 doc/dac_tt.png
 	$(PYTHON) doc/plots/plot_noise.py $(SIM_RUNS)/kriq.sim.noise/spec/noise/tt doc/noise_tt.png
 	$(PYTHON) doc/plots/plot_startup.py $(SIM_RUNS)/kriq.sim.system/spec/system/tt doc/startup_tt.png

@@ -1,0 +1,132 @@
+# KRIQ datasheet
+
+KRIQ is a second-order Butterworth lowpass with a 10 MHz cutoff, delivered as a hard macro for IHP SG13G2. You place it ahead of an image sensor's column ADC as the anti-alias filter. It is a gm-C filter of four balanced transconductors, whose Q is held by an on-chip tuning loop and whose cutoff you set with a 4-bit trim code. The macro needs one supply, a 10 uA PTAT reference current and a clock for its control logic, which powers it up, trims the tuning loop's own offset and tells you when the filter is ready.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V, one domain |
+| INP, INN | input | differential signal, common mode at VCM within 10 mV, 500 ohm a side |
+| OUTP, OUTN | output | to the ADC's sampling capacitors, 0.5 pF a side |
+| VCM | output | replica common mode for the driver, no DC load |
+| IREF | input | 10 uA PTAT at 27 C, sunk by the macro |
+| TRIM3 to TRIM0 | input | static trim code, untrimmed centre at code 8 |
+| CLK | input | 10 MHz to 50 MHz |
+| RST_N, EN | input | asynchronous reset, enable (EN low powers the macro down and clears the logic at once) |
+| READY | output | the Q loop has had its settling time (1536 cycles after KICK) |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.08 V to 1.32 V |
+| Temperature | -40 C to 85 C |
+| Reference IREF | 10 uA PTAT at 27 C, sunk by the macro |
+| Signal source | 1 kohm differential (500 ohm a side), 1 ns edges |
+| Load | 0.5 pF a side, the ADC's sampling capacitors |
+| Input common mode | VCM within 10 mV |
+| Clock | 10 MHz to 50 MHz |
+
+## Starting the filter
+
+Set the trim code on TRIM3 to TRIM0, release RST_N and raise EN. The logic powers the analog blocks up, searches the master transconductor's 6-bit offset trim (about 150 clock cycles), kicks the tuning loop to a known polarity and releases it. READY rises 1536 clock cycles after the kick, which is about 85 us after EN with a 20 MHz clock. Until the tuning voltage VQ nears lock the filter oscillates at up to about 500 mV peak differential, so you must ignore the output until READY is high. Lowering EN powers the macro down and clears the logic at once, and the next rising edge of EN runs the whole sequence again.
+
+## Results
+
+Every figure below comes from `signoff run signoff/kriq.toml` in the CI run on a clean clone of revision 7a37f75, with kriq_core simulated from its extracted layout (marked extracted), every other block from its schematic with estimated wire loads, and the logic in Icarus through d_cosim. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. None of the figures comes from the model yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -2.92 dB | -3.36 dB | -2.45 dB | acq | extracted |
+| Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.87 MHz (code 7) | 10.08 MHz (code 14) | 9.96 MHz (code 1) | trim | extracted |
+| Drift from the trimmed cutoff | 12% | 3.31% (worst of four, 85 C and 1.08 V) | | | drift at tt | extracted |
+| VQ settling after EN | 30 us | 12.9 us | 19.9 us | 12.2 us | system | extracted |
+| VQ ripple, 26 us to 30 us | 5 mV pp | 0.002 mV | 0.73 mV | 0.0005 mV | system | extracted |
+| Input-referred offset, sigma of 30 samples | 4 mV | 2.82 mV | | | offset at tt | extracted |
+| HD3, 100 mV peak differential at 1 MHz | -40 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
+| Power at tt | 0.45 mW | 0.402 mW (*thin*) | | | system | extracted |
+| Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.3 dB (*thin* against 20 dB) | 27.0 dB | 21.1 dB | system | extracted |
+| VQ settling after a +10% reference step | 30 us | 0.80 us | 0.95 us | 0.45 us | system | extracted |
+| R2 for a loop Q of 1/2 (recorded) | none | 12.4 kohm | 0 (gd alone overdamps) | 23.8 kohm | loop | extracted |
+| HD3 stretch | -50 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
+| Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 159 uV | 133 uV | 184 uV | noise | extracted |
+| Q over 30 mismatch samples from EN through the search (project row) | -4.5 dB to -1.5 dB | -3.17 dB to -2.64 dB, sigma 0.150 dB | | | qmis at tt | extracted |
+| Q shift at VCM ± 10 mV (project row) | 0.5 dB | 0.035 dB | 0.050 dB | 0.031 dB | cmfb | extracted |
+| Overshoot of a 10 mV common-mode step (project row) | 10% | 11.1% (missed) | 6.9% | 18.3% (missed) | cmfb, revision 7674651 | extracted |
+| Phase margin of the correction loops (project row) | 60 deg | 85.9 deg | 90.6 deg | 80.7 deg | cmfb | extracted |
+| Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac | extracted |
+| 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac | extracted |
+
+The common-mode step row comes from `signoff sim signoff/kriq.toml cmfb` at each corner on revision 7674651, which applies the step at 26 us, once the correction loops have recovered from start-up. The drawn core alone gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml` in the same CI run), with zero DRC errors and an LVS match.
+
+## Curves
+
+Every curve below comes from a run on revision 0718810 with kriq_core simulated from its extracted layout and the other blocks from their schematics. `make plots` runs the benches one at a time and draws the plots from the text files that the runs leave.
+
+### Frequency response and trim
+
+![AC response of the three process corners at 27 C and 1.2 V](response.png)
+
+The gain from INP/INN to OUTP/OUTN at code 8 (dashed) and at the trimmed code (solid). The trim is judged at 27 C and 1.2 V, so the record bench `response` runs each corner's process and passives at 27 C and 1.2 V, and searches the code as the trim bench does. It found code 7 at tt (9.87 MHz, 10.24 MHz at code 8), code 14 at ss (10.08 MHz, 8.23 MHz at code 8) and code 1 at ff (9.96 MHz, 12.73 MHz at code 8), the same codes as the CI run. Drawn by doc/plots/plot_response.py from `signoff sim signoff/kriq.toml response --corner C` at tt, ss_cold and ff_hot, revision 0718810, extracted.
+
+### Trim DAC
+
+![Cutoff against trim code at tt](dac_tt.png)
+
+The -3 dB cutoff at every code at tt, 27 C and 1.2 V, against the nominal DAC of the specification (3.3% of 10 MHz a code from 10 MHz at code 8) and the trim row's 9.6 MHz to 10.4 MHz. It runs from 7.66 MHz at code 0 to 12.84 MHz at code 15 with steps of 2.87% to 4.05%, and 10 MHz lies 23.4% inside its ends. Each group of four codes steps further than the group below it, because TRIM2 and TRIM3 enlarge the lower bits' steps, which keeps the cutoff nearly geometric in the code. Drawn by doc/plots/plot_dac.py from `signoff sim signoff/kriq.toml dac --corner tt`, revision 0718810, extracted.
+
+### Start-up
+
+![VQ and the output from EN at tt](startup_tt.png)
+
+VQ and the differential output from EN, with no input signal. The offset search runs from 1.7 us to 7.75 us with VQ held at its preset, the kick and the loop's release come at 7.75 us, and VQ settles within 2 mV of its final 0.660 V 12.9 us after EN. The output oscillates until VQ nears lock and is quiet from about 13.5 us. Drawn by doc/plots/plot_startup.py from `signoff sim signoff/kriq.toml system --corner tt` (20 MHz clock, logic in Icarus), revision 0718810, extracted. benches/plot_system.py draws the same run up to 46 us, with the two-tone window and the reference step, for `make sim`.
+
+### Output noise
+
+![Differential output noise density at tt](noise_tt.png)
+
+The differential output noise density at tt, 27 C and 1.2 V, at code 8. Integrated from 1 kHz to 20 MHz it gives 159 uV rms, against the stretch row's 150 uV. This is an estimate from ngspice's .noise with VQ and the master held at their settled values, because ngspice has no periodic noise analysis and the tuning loop is clocked. Flicker noise sets the density below about 100 kHz. Drawn by doc/plots/plot_noise.py from `signoff sim signoff/kriq.toml noise --corner tt`, revision 0718810, extracted.
+
+## Common mode
+
+VCM is the common mode of a replica transconductor, which equals the output common mode of every transconductor in the filter. It is set by the transistors' Vgs, so it moves with process, temperature and the trim code. `make headroom` on revision 0718810 (extracted) gives:
+
+| Corner | VCM at code 0 | VCM at code 15 |
+|---|---|---|
+| tt | 0.295 V | 0.352 V |
+| ss_cold | 0.337 V | 0.375 V |
+| ff_hot | 0.261 V | 0.339 V |
+
+Your driver must put the input common mode at VCM within 10 mV. VCM can't carry a DC load, so sense it with a high-impedance input such as a buffer's gate. Inside that window the correction loops hold Q within 0.05 dB (the Q shift row). The output common mode is held at the master transconductor's, which sits a few millivolts below VCM (3.3 mV at tt and 3.9 mV at ss_cold, schematic). Your ADC must therefore accept an input common mode between about 0.25 V and 0.38 V. A step of the input common mode also disturbs the output common mode for a few microseconds (see Known limits).
+
+## Trim procedure
+
+The trim procedure applies a 10 MHz tone and binary-searches the code whose gain at 10 MHz is nearest -3 dB. It now runs as the trim bench on the whole macro with the core extracted. `make trim`, which runs it on the model at every corner and on the extracted core, is not built yet, and this section will describe it once it is. The CI run of revision 7a37f75 picked these codes:
+
+| Process | Code | Cutoff at 27 C and 1.2 V | Cutoff at code 8 |
+|---|---|---|---|
+| tt | 7 | 9.87 MHz | 10.24 MHz |
+| ss | 14 | 10.08 MHz | 8.23 MHz |
+| ff | 1 | 9.96 MHz | 12.73 MHz |
+
+## Model figures
+
+### Model cutoff agreement
+
+This figure comes from the model runs, which compare the real-number model's cutoff with the transistors' at each corner.
+
+### HD3 against amplitude
+
+This curve comes from the model runs, which carry the full linearity sweep.
+
+## Known limits
+
+- The real-number model, `make trim` and the model's figures are not built yet. Every figure in this datasheet comes from transistor runs.
+- The control logic has been checked by count runs in Icarus only. Its self-checking bench, its reset test and its place and route are not done yet.
+- A 10 mV step of the input common mode overshoots at the output common mode by 11.1% at tt and 18.3% at ff_hot, against 10%. Keep the driver's common mode steady while you sample.
+- The integrated output noise is 159 uV rms at tt and 184 uV rms at ff_hot, above the 150 uV stretch figure.
+- The correction amplifiers' offset (0.37 mV and 0.44 mV sigma) and the offset search's residue (2 of 30 samples outside 15 nA) are above their budgets. Their share of the Q spread is included in the mismatch row, which meets its limit.
+- With a 50 MHz clock the first decision of the offset search comes before the offset DAC has fully settled. That decision takes only the sign of the offset. A search with a large offset (-411 nA) ended one code low at 20 MHz and 50 MHz, and the cause is not found.
+- At -40 C, three of eight recorded runs locked the tuning loop in the opposite polarity to the kick, and Q in both polarities is recorded for 10 of 30 mismatch samples (at most 0.21 dB apart). The cause is not found.
+- Power is judged at tt only (0.402 mW). It grows with the fast process, the high supply and the high trim codes.
