@@ -62,31 +62,31 @@ The common-mode step row comes from `signoff sim signoff/kriq.toml cmfb` at each
 
 ## Curves
 
-Every curve below comes from a run on revision 0718810 with kriq_core simulated from its extracted layout and the other blocks from their schematics. `make plots` runs the benches one at a time and draws the plots from the text files that the runs leave.
+Every curve below comes from `make plots` on revision 052ac25, with kriq_core simulated from its extracted layout and the other blocks from their schematics. `make plots` runs the benches one at a time, one corner each, and draws the plots from the text files that the runs leave.
 
 ### Frequency response and trim
 
 ![AC response of the three process corners at 27 C and 1.2 V](response.png)
 
-The gain from INP/INN to OUTP/OUTN at code 8 (dashed) and at the trimmed code (solid). The trim is judged at 27 C and 1.2 V, so the record bench `response` runs each corner's process and passives at 27 C and 1.2 V, and searches the code as the trim bench does. It found code 7 at tt (9.87 MHz, 10.24 MHz at code 8), code 14 at ss (10.08 MHz, 8.23 MHz at code 8) and code 1 at ff (9.96 MHz, 12.73 MHz at code 8), the same codes as the CI run. Drawn by doc/plots/plot_response.py from `signoff sim signoff/kriq.toml response --corner C` at tt, ss_cold and ff_hot, revision 0718810, extracted.
+The gain from INP/INN to OUTP/OUTN at code 8 (dashed) and at the trimmed code (solid). The trim is judged at 27 C and 1.2 V, so the record bench `response` runs each corner's process and passives at 27 C and 1.2 V, and searches the code as the trim bench does. It found code 7 at tt (9.87 MHz, 10.24 MHz at code 8), code 14 at ss (10.08 MHz, 8.23 MHz at code 8) and code 1 at ff (9.96 MHz, 12.73 MHz at code 8), the same codes as the CI run. Drawn by doc/plots/plot_response.py from `signoff sim signoff/kriq.toml response --corner C` at tt, ss_cold and ff_hot, revision 052ac25, extracted.
 
 ### Trim DAC
 
 ![Cutoff against trim code at tt](dac_tt.png)
 
-The -3 dB cutoff at every code at tt, 27 C and 1.2 V, against the nominal DAC of the specification (3.3% of 10 MHz a code from 10 MHz at code 8) and the trim row's 9.6 MHz to 10.4 MHz. It runs from 7.66 MHz at code 0 to 12.84 MHz at code 15 with steps of 2.87% to 4.05%, and 10 MHz lies 23.4% inside its ends. Each group of four codes steps further than the group below it, because TRIM2 and TRIM3 enlarge the lower bits' steps, which keeps the cutoff nearly geometric in the code. Drawn by doc/plots/plot_dac.py from `signoff sim signoff/kriq.toml dac --corner tt`, revision 0718810, extracted.
+The -3 dB cutoff at every code at tt, 27 C and 1.2 V, against the nominal DAC of the specification (3.3% of 10 MHz a code from 10 MHz at code 8) and the trim row's 9.6 MHz to 10.4 MHz. It runs from 7.66 MHz at code 0 to 12.84 MHz at code 15 with steps of 2.87% to 4.05%, and 10 MHz lies 23.4% inside its ends. Each group of four codes steps further than the group below it, because TRIM2 and TRIM3 enlarge the lower bits' steps, which keeps the cutoff nearly geometric in the code. Drawn by doc/plots/plot_dac.py from `signoff sim signoff/kriq.toml dac --corner tt`, revision 052ac25, extracted.
 
 ### Start-up
 
 ![VQ and the output from EN at tt](startup_tt.png)
 
-VQ and the differential output from EN, with no input signal. The offset search runs from 1.7 us to 7.75 us with VQ held at its preset, the kick and the loop's release come at 7.75 us, and VQ settles within 2 mV of its final 0.660 V 12.9 us after EN. The output oscillates until VQ nears lock and is quiet from about 13.5 us. Drawn by doc/plots/plot_startup.py from `signoff sim signoff/kriq.toml system --corner tt` (20 MHz clock, logic in Icarus), revision 0718810, extracted. benches/plot_system.py draws the same run up to 46 us, with the two-tone window and the reference step, for `make sim`.
+VQ and the differential output from EN, with no input signal. The offset search runs from 1.7 us to 7.75 us with VQ held at its preset, the kick and the loop's release come at 7.75 us, and VQ settles within 2 mV of its final 0.660 V 12.9 us after EN. The output oscillates until VQ nears lock and is quiet from about 13.5 us. Drawn by doc/plots/plot_startup.py from `signoff sim signoff/kriq.toml system --corner tt` (20 MHz clock, logic in Icarus), revision 052ac25, extracted. benches/plot_system.py draws the same run up to 46 us, with the two-tone window and the reference step, for `make sim`.
 
 ### Output noise
 
 ![Differential output noise density at tt](noise_tt.png)
 
-The differential output noise density at tt, 27 C and 1.2 V, at code 8. Integrated from 1 kHz to 20 MHz it gives 159 uV rms, against the stretch row's 150 uV. This is an estimate from ngspice's .noise with VQ and the master held at their settled values, because ngspice has no periodic noise analysis and the tuning loop is clocked. Flicker noise sets the density below about 100 kHz. Drawn by doc/plots/plot_noise.py from `signoff sim signoff/kriq.toml noise --corner tt`, revision 0718810, extracted.
+The differential output noise density at tt, 27 C and 1.2 V, at code 8. Integrated from 1 kHz to 20 MHz it gives 159 uV rms, against the stretch row's 150 uV. This is an estimate from ngspice's .noise with VQ and the master held at their settled values, because ngspice has no periodic noise analysis and the tuning loop is clocked. Flicker noise sets the density below about 100 kHz. Drawn by doc/plots/plot_noise.py from `signoff sim signoff/kriq.toml noise --corner tt`, revision 052ac25, extracted.
 
 ## Common mode
 
