@@ -42,3 +42,13 @@ def test_linearity_record_marks_the_floor():
     assert model_records.distortion_cell(figures, "hd2_100mv_1mhz_dbc") == "< -150"
     assert model_records.distortion_cell(figures, "hd3_100mv_1mhz_dbc") == "-43.8"
     assert model_records.distortion_cell(None, "hd3_100mv_1mhz_dbc") == "run failed"
+
+
+def test_tried_gains_are_read_from_the_logs(tmp_path):
+    log = tmp_path / "trim.log"
+    log.write_text("model code 8: gain at 10 MHz -2.860 dB, VQ 0.6597 V\nother\n"
+                   "model code 7: gain at 10 MHz -3.171 dB, VQ 0.6507 V\n")
+    gains = model_records.tried_gains([log], model_records.MODEL_GAIN)
+    assert gains == {8: -2.860, 7: -3.171}
+    assert model_records.gains_text(gains) == "7: -3.171, 8: -2.860"
+    assert model_records.gains_text({}) == "not found"
