@@ -16,6 +16,12 @@ def test_sim_line_is_read_exactly():
     assert figures == {"code": 14.0, "fc_mhz": 10.08, "code_27c_1v2": 11.0}
 
 
+def test_sim_line_with_the_rows_point():
+    output = "trim ff_hot temp=27 vdd=1.2: codes_tried=4, code_trimmed=1, fc_mhz=9.959\n"
+    assert model_records.sim_figures(output, "trim", "ff_hot") == {"codes_tried": 4.0, "code_trimmed": 1.0,
+                                                                   "fc_mhz": 9.959}
+
+
 def test_sim_line_missing_or_garbled_fails():
     with pytest.raises(model_records.RecordError):
         model_records.sim_figures("model_trim tt: code=7\n", "model_trim", "ss_cold")
@@ -52,3 +58,13 @@ def test_tried_gains_are_read_from_the_logs(tmp_path):
     assert gains == {8: -2.860, 7: -3.171}
     assert model_records.gains_text(gains) == "7: -3.171, 8: -2.860"
     assert model_records.gains_text({}) == "not found"
+
+
+def test_difference_note_names_both_distances():
+    results = {("model_trim", "tt"): {"code_27c_1v2": 8}, ("trim", "tt"): {"code_trimmed": 7}}
+    note = model_records.difference_note("tt", results, {7: -3.171, 8: -2.860}, {7: -3.110, 8: -2.806})
+    assert "model picks code 8 and the extracted netlist code 7" in note
+    assert "0.110 dB and 0.194 dB from -3 dB" in note
+    assert "-0.061 dB and -0.054 dB" in note
+    results[("trim", "tt")] = {"code_trimmed": 8}
+    assert model_records.difference_note("tt", results, {}, {}) == ""

@@ -12,7 +12,7 @@ CONFIG = "signoff/kriq.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 JOBS = 2
 FLOOR_DBC = -150
-SIM_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+SIM_LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 
 class RecordError(RuntimeError):
@@ -162,7 +162,33 @@ def trim_record(results, stamp, gains=None):
         for corner in CORNERS:
             model_gains, extracted_gains = gains.get(corner, ({}, {}))
             lines.append(f"| {corner} | {gains_text(model_gains)} | {gains_text(extracted_gains)} |")
+        for corner in CORNERS:
+            note = difference_note(corner, results, *gains.get(corner, ({}, {})))
+            if note:
+                lines += ["", note]
     return "\n".join(lines) + "\n"
+
+
+def difference_note(corner, results, model_gains, extracted_gains):
+    """Why the model and the extracted netlist picked different codes, from their gains."""
+    model = results.get(("model_trim", corner))
+    extracted = results.get(("trim", corner))
+    if not model or not extracted or "code_27c_1v2" not in model or "code_trimmed" not in extracted:
+        return ""
+    picked = int(model["code_27c_1v2"]), int(extracted["code_trimmed"])
+    if picked[0] == picked[1]:
+        return ""
+    codes = sorted(picked)
+    if any(code not in model_gains or code not in extracted_gains for code in codes):
+        return f"At {corner} the codes differ ({picked[0]} on the model, {picked[1]} extracted), and the logs do not hold both codes' gains."
+    offsets = [model_gains[code] - extracted_gains[code] for code in codes]
+    return (f"At {corner} the model picks code {picked[0]} and the extracted netlist code {picked[1]}. On the "
+            f"extracted netlist codes {codes[0]} and {codes[1]} lie {abs(extracted_gains[codes[0]] + 3):.3f} dB and "
+            f"{abs(extracted_gains[codes[1]] + 3):.3f} dB from -3 dB, on the model "
+            f"{abs(model_gains[codes[0]] + 3):.3f} dB and {abs(model_gains[codes[1]] + 3):.3f} dB. The model's gain "
+            f"at 10 MHz is {offsets[0]:+.3f} dB and {offsets[1]:+.3f} dB off the extracted netlist's at these codes, "
+            f"which is its cutoff error (the model bench's model_fc row), and that is enough to swap the nearer "
+            f"code.")
 
 
 def linearity_record(results, stamp):
