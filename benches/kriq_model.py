@@ -71,6 +71,11 @@ def cutoff_error_pct(model_hz, transistor_hz):
     return (model_hz - transistor_hz) / transistor_hz * 100
 
 
+def tone_tag(amplitude, frequency):
+    """Figure name part of a tone, from its nominal amplitude and frequency."""
+    return f"{amplitude * 1e3:g}mv_{frequency / 1e6:.3g}mhz".replace(".", "p")
+
+
 def harmonics(samples, periods):
     """Amplitudes of harmonics 1 to 3 of a record that spans whole periods."""
     samples = np.asarray(samples, dtype=float)
@@ -181,10 +186,12 @@ def command_linearity(args):
     indices = [int(match.group(1)) for match in map(TONE_LINE.match, output.splitlines()) if match]
     if len(indices) != len(AMPLITUDES) * len(FREQUENCIES):
         raise BenchError(f"the model ran {len(indices)} tones of {len(AMPLITUDES) * len(FREQUENCIES)}")
+    nominal = [(amplitude, frequency) for amplitude in AMPLITUDES for frequency in FREQUENCIES]
     for index in indices:
         amplitude, frequency, periods, values = read_record(folder / f"tone_{index:03d}.txt")
         hd2, hd3 = distortion_dbc(harmonics(values, periods))
-        tag = f"{amplitude * 1e3:g}mv_{frequency / 1e6:.3g}mhz".replace(".", "p")
+        tag = tone_tag(*nominal[index])
+        print(f"f_{tag}_hz = {frequency:.6e}")
         print(f"hd2_{tag}_dbc = {hd2:.2f}")
         print(f"hd3_{tag}_dbc = {hd3:.2f}")
 

@@ -60,8 +60,8 @@ module kriq_model_tb #(
   end
 
   // Snap a frequency so that one period is a whole number of blocks of steps:
-  // one step for a gain, and the 64 points a period that a record keeps
-  localparam int RECORD_POINTS = 64;
+  // one step for a gain, and the 16 points a period that a record keeps
+  localparam int RECORD_POINTS = 16;
 
   function automatic int period_steps(input real freq, input int block);
     int blocks;
@@ -100,7 +100,7 @@ module kriq_model_tb #(
   endtask
 
   // Harmonics 1 to 3 of one tone over whole periods, after at least 1 us and
-  // one period of settling; a record keeps 64 points a period
+  // one period of settling; a record keeps 16 points a period
   real amplitude [1:3];
   real phase;
 

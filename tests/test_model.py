@@ -192,3 +192,9 @@ def test_model_stops_on_bad_parameters(model_build, tmp_path):
     short.write_text("\n".join(line for line in text.splitlines() if not line.startswith("law_c03_q10_v05")))
     with pytest.raises(BenchError):
         kriq_model.run_model(model_build, short, tmp_path, ["+mode=ac"], "short")
+
+
+def test_tone_tags_use_the_nominal_point():
+    assert kriq_model.tone_tag(0.1, 1e6) == "100mv_1mhz"
+    assert kriq_model.tone_tag(0.01, 1e5) == "10mv_0p1mhz"
+    assert kriq_model.tone_tag(0.3, 10e6) == "300mv_10mhz"

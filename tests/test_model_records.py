@@ -16,6 +16,11 @@ def test_sim_line_is_read_exactly():
     assert figures == {"code": 14.0, "fc_mhz": 10.08, "code_27c_1v2": 11.0}
 
 
+def test_sim_line_skips_a_range():
+    output = "hd3 ff_hot: hd3_dbc=-66.8, vq_signal_v=0.62072..0.62072\n"
+    assert model_records.sim_figures(output, "hd3", "ff_hot") == {"hd3_dbc": -66.8}
+
+
 def test_sim_line_with_the_rows_point():
     output = "trim ff_hot temp=27 vdd=1.2: codes_tried=4, code_trimmed=1, fc_mhz=9.959\n"
     assert model_records.sim_figures(output, "trim", "ff_hot") == {"codes_tried": 4.0, "code_trimmed": 1.0,
@@ -68,3 +73,19 @@ def test_difference_note_names_both_distances():
     assert "-0.061 dB and -0.054 dB" in note
     results[("trim", "tt")] = {"code_trimmed": 8}
     assert model_records.difference_note("tt", results, {}, {}) == ""
+
+
+def test_command_log_figures(tmp_path):
+    log = tmp_path / "spec" / "linearity" / "tt"
+    log.mkdir(parents=True)
+    (log / "command.log").write_text("running the model\nhd3_100mv_1mhz_dbc = -43.84\ncode = 8\n")
+    assert model_records.command_figures(tmp_path, "linearity") == {"hd3_100mv_1mhz_dbc": -43.84, "code": 8.0}
+    (log / "command.log").write_text("hd3_100mv_1mhz_dbc = low\n")
+    with pytest.raises(model_records.RecordError):
+        model_records.command_figures(tmp_path, "linearity")
+
+
+def test_shortened_summary_line():
+    output = "linearity tt: hd2_10mv_0p1mhz_dbc=-260.2, hd3_100mv_10mhz_dbc=-53.54 and 20 more\n"
+    assert model_records.sim_figures(output, "linearity", "tt") == {"hd2_10mv_0p1mhz_dbc": -260.2,
+                                                                    "hd3_100mv_10mhz_dbc": -53.54}

@@ -26,13 +26,33 @@ def sim_figures(output, bench, corner):
         if match and match.group(1) == bench and match.group(2) == corner:
             figures = {}
             for item in match.group(3).split(", "):
+                item = re.sub(r" and \d+ more$", "", item)
                 name, _, value = item.partition("=")
+                if re.fullmatch(r"\S+\.\.\S+", value):
+                    continue
                 try:
                     figures[name.strip()] = float(value)
                 except ValueError:
                     raise RecordError(f"{bench} at {corner}: unparsed figure '{item}'")
             return figures
     raise RecordError(f"{bench} at {corner}: no figures in the run's output")
+
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def command_figures(out, bench):
+    """Every 'name = value' line of a command bench's own log, which the run's summary line shortens."""
+    figures = {}
+    for log in sorted(out.glob(f"spec/{bench}/*/command.log")):
+        for line in log.read_text().splitlines():
+            match = FIGURE_LINE.match(line.strip())
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise RecordError(f"{bench}: unparsed figure line '{line.strip()}' in {log}")
+    return figures
 
 
 def sim(bench, corner):
@@ -43,7 +63,13 @@ def sim(bench, corner):
     (ROOT / "build" / "records").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "records" / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
     print(f"records: done {bench} at {corner}", flush=True)
-    return sim_figures(result.stdout, bench, corner)
+    return figures_of_run(result.stdout, out, bench, corner)
+
+
+def figures_of_run(output, out, bench, corner):
+    figures = sim_figures(output, bench, corner)
+    figures.update(command_figures(out, bench))
+    return figures
 
 
 def revision():
@@ -58,7 +84,7 @@ def reuse(bench, corner):
     log = ROOT / "build" / "records" / f"{bench}_{corner}.log"
     if not log.exists():
         raise RecordError(f"{bench} at {corner}: no log of a last run")
-    return sim_figures(log.read_text(), bench, corner)
+    return figures_of_run(log.read_text(), ROOT / "build" / "records" / f"{bench}_{corner}", bench, corner)
 
 
 def run_all(benches, again=False):
@@ -206,7 +232,7 @@ def linearity_record(results, stamp):
         "",
         f"Run: `make linearity` on revision {stamp}.",
     ]
-    from kriq_model import AMPLITUDES, FREQUENCIES
+    from kriq_model import AMPLITUDES, FREQUENCIES, tone_tag
     for corner in CORNERS:
         figures = results[("linearity", corner)]
         lines += ["", f"## {corner}", "", "| Amplitude | " + " | ".join(
@@ -215,7 +241,7 @@ def linearity_record(results, stamp):
         for amplitude in AMPLITUDES:
             row = [f"{amplitude * 1e3:g} mV"]
             for frequency in FREQUENCIES:
-                tag = f"{amplitude * 1e3:g}mv_{frequency / 1e6:.3g}mhz".replace(".", "p")
+                tag = tone_tag(amplitude, frequency)
                 row.append(f"{distortion_cell(figures, f'hd2_{tag}_dbc')} / "
                            f"{distortion_cell(figures, f'hd3_{tag}_dbc')}")
             lines.append("| " + " | ".join(row) + " |")
