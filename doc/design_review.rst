@@ -75,9 +75,11 @@ A row marked *not run yet* has no result so far.
      - READY at 552 cycles after EN is only 11 us at 50 MHz, before the loop settles.
      - serious
      - READY 1536 cycles after KICK (30.7 us at 50 MHz).
-     - ``make ctrl-counts`` runs the RTL in Icarus at 10 MHz and 50 MHz and checks the counts, the
-       search and the clears (127 checks at each clock). The self-checking bench around the model
-       is not built yet (signoff/pending). The whole-macro run at 50 MHz is *not run yet*.
+     - The ctrl bench (benches/ctrl, row ctrl_bench) runs the RTL around the model at 10 MHz,
+       20 MHz and 50 MHz: READY comes 1536 cycles after KICK (153.6, 76.8 and 30.72 us) with VQ
+       within 2 mV of its value 5 us later, also with CMP flipping in the wait, after the READY
+       count's restart on CMP flips was removed (design notes). ``make ctrl-counts`` checks the
+       counts at 10 MHz and 50 MHz. The whole-macro run at 50 MHz is *not run yet*.
    * - DR-8
      - The whole-IP transient with about 1,000 logic transistors overruns the CI budget.
      - serious
@@ -96,9 +98,9 @@ A row marked *not run yet* has no result so far.
      - minor
      - NMOS M7 kept after the headroom run.
      - ``make headroom`` on the first cut: at ss_cold with code 15 VQ locked at 0.804 V, 0.176 V
-       below the integrator's ceiling (design notes). With the present M7 (9u/6u) VQ locks at
-       0.755 V at ss_cold with code 15, 0.225 V below it, and at 0.530 V at ff_hot with code 0
-       (acq bench in doc/crossings.md); ``make headroom`` was not rerun.
+       below the integrator's ceiling (design notes). With the present M7 (9u/6u), ``make headroom``
+       on revision 0718810 (core extracted) gives VQ at lock of 0.755 V at ss_cold with code 15,
+       0.225 V below it, and 0.530 V at ff_hot with code 0.
    * - R2-1
      - Neither chopping the master (its gate capacitance recharged at the clock acts as a
        conductance of 4·f·Cp) nor a longer master channel (a threshold shift between master and
@@ -150,7 +152,10 @@ A row marked *not run yet* has no result so far.
      - RST_N & EN is the asynchronous clear of every register of kriq_ctrl.
      - ``make ctrl-counts``: EN held low for 0.4 and 0.3 of a clock period at READY and in the
        search clears every output and the code, and the sequence restarts, at 10 MHz and 50 MHz
-       (also on the gate-level netlist with ``make ctrl-counts-gate``).
+       (also on the gate-level netlist with ``make ctrl-counts-gate``). The ctrl bench drops EN and
+       RST_N, and pulses EN low for less than a clock period, in every state of the sequence at
+       50 MHz and around the search and READY at 10 MHz and 20 MHz: every output falls without a
+       clock edge and the sequence restarts, with no failure.
    * - R3-4
      - Drift was 11.92% against 12%, 5.1% of it from supply, because the trim DAC's drains sat on
        VFREQ.
@@ -227,7 +232,9 @@ A row marked *not run yet* has no result so far.
        searches four known offsets on transistors with 50 MHz timing. The whole-macro search at
        50 MHz (doc/offset-trim.md) ends within 7.4 nA for +137 nA, but at -22.4 nA for -411 nA,
        where one bit went the wrong way with about 12 nA of residue; 20 MHz gives the same codes,
-       so the wait is not the cause. The miss is listed in signoff/pending.
+       so the wait is not the cause. The miss is listed in signoff/pending. The ctrl bench runs the
+       search around the model at 10 MHz, 20 MHz and 50 MHz for nine offsets from -61.4 to +61.4
+       DAC steps, and every code lands within one step of the one that cancels the model's offset.
    * - R4-4
      - The Q budget did not close.
      - serious
