@@ -225,10 +225,14 @@ def linearity_record(results, stamp):
         "HD2 and HD3 of the model at the untrimmed code over input amplitude (peak differential) and "
         "frequency, at every corner, with the Q loop settled. The model carries the transconductors' "
         "large-signal curves as fitted at the same corner. It has no mismatch, so its HD2 sits at the "
-        "numerical floor, shown as below -150 dBc. It holds the common modes static, so it leaves out the "
-        "2 MHz common-mode ripple of N1 that modulates the slaves' M7 and that VQ follows through R2, "
-        "which cancels most of the third order on the transistors (design notes, HD3 entries); the "
-        "comparison below shows what that costs.",
+        "numerical floor, shown as below -150 dBc. The output law is interpolated between points 10 mV "
+        "apart, so at 10 mV, where the nodes swing inside the first step, HD3 is a floor rather than "
+        "a figure. The model holds the common modes and VQ static, so it leaves out the 2 MHz "
+        "common-mode ripple of N1 that modulates the slaves' M7 and that VQ follows through R2 and the "
+        "M7 gates, which cancels most of the third order on the transistors. With VQ held during the "
+        "tone, a copy of the hd3 deck at ss_cold gave -36.3 dBc (design notes, HD3 fell with the "
+        "correction loops), close to the model's figure there, so the model's HD3 is that of a filter "
+        "whose VQ cannot follow the signal, and lies above the transistors' by the comparison below.",
         "",
         f"Run: `make linearity` on revision {stamp}.",
     ]
