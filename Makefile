@@ -67,9 +67,10 @@ trim: logic layout python-packages
 	$(PYTHON) benches/records/model_records.py trim
 
 # HD2 and HD3 of the model over amplitude and frequency at every corner, with the
-# hd3 bench's point beside it, outside CI; writes doc/linearity.md
+# hd3 bench's point beside it, outside CI; writes doc/linearity.md and doc/hd3_model.png
 linearity: logic layout python-packages
 	$(PYTHON) benches/records/model_records.py linearity
+	$(PYTHON) doc/plots/plot_linearity.py build/records doc/hd3_model.png
 
 # Whole macro with the logic as transistors, outside CI (hours a corner)
 sim-gates: logic
