@@ -74,9 +74,14 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: the whole macro at tt with its logic, from EN through the offset search, the two-tone window and the reference step. It prints the figures and writes build/plots/system_tt.png. |
-| `make test` | The tests: the measurement, trim, loop, correction-loop and mismatch code, the logic netlist generator, and the logic's counts and offset search at 10 MHz and 50 MHz in Icarus. |
+| `make test` | The tests: the measurement, trim, loop, correction-loop, mismatch, model, record and plot code, the model's known answers in Icarus, and the logic's counts and offset search at 10 MHz and 50 MHz. |
 | `make layout` | Draws the core into build/gds/kriq_core.gds. |
 | `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner with the core extracted (about 29 minutes on 8 cores). CI also runs signoff/kriq_core.toml. |
+| `make trim` | The trim procedure on the model at every corner and on the whole macro with the core extracted at each process corner, outside CI (about 15 minutes; record in doc/trim.md). |
+| `make linearity` | HD2 and HD3 of the model from 10 mV to 300 mV and 100 kHz to 10 MHz at every corner, with the hd3 bench's point beside it, outside CI (about 20 minutes; record in doc/linearity.md and doc/hd3_model.png). |
+| `make ctrl`, `make flow` | The logic's self-checking bench around the model with its reset test, and the stock OpenROAD flow on the logic, each as its sign-off bench. |
+| `make plots` | The datasheet's transistor curves: the response at three corners, the DAC curve, start-up and noise (about 19 minutes, one simulation at a time). |
+| `make logic-power` | The logic's supply current at 20 MHz from its gate-level netlist, outside CI (record in doc/logic.md). |
 | `make dac-curve`, `make headroom` | Records: the cutoff at all 16 codes at tt, and the transconductor's headroom at codes 0 and 15. |
 | `make blocks` | The Q-loop and correction-loop block benches at tt: comparator, Gm cell, loop lock, offset DAC and search timing, correction amplifier offset. |
 | `make offset-records` | Records of the offset trim on the whole macro, outside CI: Q in both lock polarities, a search at 50 MHz with a known offset, and the code held across temperature (about 2 hours on 3 cores; results in doc/offset-trim.md). |
@@ -102,9 +107,11 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: kriq_ota, kriq_core, kriq_cmfb, kriq_cmp, kriq_gmq, kriq_qstart, kriq_odac, kriq_bias, and the levels kriq_filter, kriq_qloop, kriq_analog, kriq_top; kriq_ctrl_cosim is the logic's co-simulation view |
-| rtl/ | kriq_ctrl.sv, its Yosys script and the netlist generator ys2spice.py |
+| rtl/ | kriq_ctrl.sv and its Yosys script, which also writes the gate-level SPICE |
+| model/ | kriq_model.sv, the real-number model of the filter and the Q loop, its testbench, and kriq_extract.py, the block runs that give its parameters |
+| flow/ | the logic's stock OpenROAD flow: its script, settings, constraints and figure reader |
 | layout/ | kriq_core.py, the core's layout script, and snapshot.py, which draws its PNG |
 | benches/ | the sign-off benches, their fixture and measurement scripts, the crossings runner, and block benches in benches/blocks |
 | signoff/ | kriq.toml and kriq_core.toml, the specification tables kriq.limits.toml and kriq_core.limits.toml (equal copies, never edited), pending |
 | tests/ | tests of the project's own scripts, the logic's count run, planted faults and slips |
-| doc/ | design notes, the design review table, the crossings record, run times, plots |
+| doc/ | the datasheet, design notes, the design review table, the logic's record, the trim, linearity, crossings and offset-trim records, run times, plots (doc/plots/ draws them) |

@@ -102,31 +102,72 @@ Your driver must put the input common mode at VCM within 10 mV. VCM can't carry 
 
 ## Trim procedure
 
-The trim procedure applies a 10 MHz tone and binary-searches the code whose gain at 10 MHz is nearest -3 dB. It now runs as the trim bench on the whole macro with the core extracted. `make trim`, which runs it on the model at every corner and on the extracted core, is not built yet, and this section will describe it once it is. The CI run of revision 7a37f75 picked these codes:
+The cutoff is trimmed once, in production, at 27 C and 1.2 V. Apply a 10 MHz tone at the input, measure its gain relative to the passband, and binary-search TRIM[3:0] for the lowest code whose gain at 10 MHz is at or above -3 dB (code 8 first, then 4 or 12, four steps in all). Then keep whichever of that code and the one below it has its gain nearer -3 dB, the lower one on a tie. Every code takes the Q loop about 12 us to settle again before you measure. Store the code in fuses or registers that drive TRIM3 to TRIM0 statically.
 
-| Process | Code | Cutoff at 27 C and 1.2 V | Cutoff at code 8 |
+`make trim` runs this procedure on the model at every corner, as the corner is and at 27 C and 1.2 V, and on the whole macro with the core extracted (the trim bench) at each process corner at 27 C and 1.2 V. doc/trim.md is its record, written by benches/records/model_records.py from `make trim` on revision 26a0380:
+
+| Process | Code, model | Cutoff, model | Code, extracted | Cutoff, extracted | Cutoff at code 8, extracted |
+|---|---|---|---|---|---|
+| tt | 8 | 10.17 MHz | 7 | 9.87 MHz | 10.24 MHz |
+| ss | 14 | 10.06 MHz | 14 | 10.08 MHz | 8.23 MHz |
+| ff | 2 | 10.19 MHz | 1 | 9.96 MHz | 12.73 MHz |
+
+The model and the extracted netlist pick different codes at tt and ff. At tt, codes 7 and 8 lie 0.110 dB and 0.194 dB from -3 dB on the extracted netlist, and the model's gain at 10 MHz is 0.05 dB to 0.06 dB lower at both codes, which is its cutoff error and enough to swap the nearer code. At ff the model's gain is 0.11 dB to 0.14 dB lower, and codes 1 and 2 swap the same way. Either code meets the trim row on both netlists, so a chip team that trims from the model lands within one code of the silicon's choice. At ss_cold itself (-40 C, 1.08 V) the model needs code 15 and reaches 9.84 MHz, which is why the trim is taken at 27 C and 1.2 V and the drift row covers the rest.
+
+## Model
+
+model/kriq_model.sv is a real-number SystemVerilog model of the filter and the Q loop that runs in Icarus with the same kriq_ctrl RTL. It integrates the node equations of N1, OUT, the master, VQ and C2q with a fourth-order Runge-Kutta step of 0.25 ns:
+
+| Part | Model |
+|---|---|
+| Slaves S1 to S4 | input current as an odd fifth-order polynomial of the input (fitted to each code's large-signal curve), output current from the measured law of a transconductor with its common mode held, interpolated in v and VQ |
+| Common-mode correction | the slaves' conductance and S2 to S4's transconductance move with the master's common mode at its output voltage, as the correction loops hold them there |
+| C1, C2 and coupling | node capacitances of N1 and OUT and the gate-drain coupling of S2 and S4, from an AC run of the macro with its nodes held, plus the 0.5 pF ADC load |
+| Master | the measured output law with the common mode floating, C1q, the sense resistors, the offset trim and its half step, KICK and the AZ short |
+| Comparator | offset and separate rise and fall delays for a 10 mV step, output low while PD_N is low |
+| Gm cells and integrator | transconductance, zero-input current and saturation of the measured curve, reference current, R2, C2q and the capacitance on VQ |
+
+Its parameters come from block runs of kriq_ota, kriq_cmp, kriq_gmq, kriq_bias and kriq_cmfb, and from the macro with its nodes held, at the corner being simulated (model/kriq_extract.py, about 17 s on 3 cores). The model bench runs them, writes the parameter file in its run folder, and compares the model's -3 dB cutoff at code 8 with the transistors' at the same corner. `signoff sim signoff/kriq.toml model --corner C` on revision 417c94e gave:
+
+| Corner | Model | Transistors (core extracted) | Difference |
 |---|---|---|---|
-| tt | 7 | 9.87 MHz | 10.24 MHz |
-| ss | 14 | 10.08 MHz | 8.23 MHz |
-| ff | 1 | 9.96 MHz | 12.73 MHz |
+| tt | 10.165 MHz | 10.240 MHz | -0.73% |
+| ss_cold | 7.670 MHz | 7.744 MHz | -0.95% |
+| ff_hot | 12.213 MHz | 12.270 MHz | -0.47% |
 
-## Model figures
-
-### Model cutoff agreement
-
-This figure comes from the model runs, which compare the real-number model's cutoff with the transistors' at each corner.
+The model and the transistors lock VQ within 1.4 mV of each other at every corner.
 
 ### HD3 against amplitude
 
-This curve comes from the model runs, which carry the full linearity sweep.
+![HD3 of the model against amplitude at 1 MHz](hd3_model.png)
+
+The model's HD3 at 1 MHz over 10 mV to 300 mV peak differential at the three corners, with the hd3 bench's transistor figure at 100 mV beside it. doc/linearity.md holds the whole sweep from 100 kHz to 10 MHz with HD2. Drawn by doc/plots/plot_linearity.py from `make linearity` on revision 469312a (model) and the hd3 bench in the same run (core extracted).
+
+The model's HD3 is 13 dB (tt) to 28 dB (ss_cold) worse than the transistors' at 100 mV. The model holds VQ and the common modes static at the signal frequency, while on the transistors VQ follows N1's 2 MHz common-mode ripple through the M7 gates and R2, which cancels most of the third order. With VQ held during the tone, the transistors give -36.3 dBc at ss_cold, against the model's -36.9 dBc. Use the model's HD3 as a bound, not as an estimate. At 10 mV the nodes swing inside the first step of the interpolated output law, so that figure is a floor.
+
+### What the model leaves out
+
+The model has no mismatch, so its HD2 is zero. It has no noise, no charge injection of the AZ switch, no start-up time of the offset DAC and no metastability of the comparator. Its common modes and VQ do not move with the signal.
+
+## Control logic
+
+kriq_ctrl is synthesised to kit standard cells and routed by the kit's stock OpenROAD flow (`make flow`, flow/run.sh). doc/logic.md describes the flow, the gate-level netlist and the logic's supply current.
+
+| Check | Result | Run |
+|---|---|---|
+| Self-checking bench around the model at 10, 20 and 50 MHz | no failure in 2664 checks | `make ctrl` |
+| Reset test in Icarus | no unknown output in 6634 samples | `make ctrl` |
+| Setup slack at 50 MHz, slow and fast corners, 5% derate | 5.235 ns (slow) | flow bench on revision e9aa9a8 |
+| Hold slack, same | 0.129 ns (fast) | flow bench on revision e9aa9a8 |
+| Routing violations | 0 | flow bench on revision e9aa9a8 |
+| Routed block | 244 cells, core 85.4 um × 83.2 um | flow bench on revision e9aa9a8 |
 
 ## Known limits
 
-- The real-number model, `make trim` and the model's figures are not built yet. Every figure in this datasheet comes from transistor runs.
-- The control logic has been checked by count runs in Icarus only. Its self-checking bench, its reset test and its place and route are not done yet.
-- A 10 mV step of the input common mode overshoots at the output common mode by 11.1% at tt and 18.3% at ff_hot, against 10%. Keep the driver's common mode steady while you sample.
+- A 10 mV step of the input common mode overshoots at the output common mode by 11.1% at tt and 18.3% at ff_hot, against the project's 10%. Keep the driver's common mode steady while you sample.
 - The integrated output noise is 159 uV rms at tt and 184 uV rms at ff_hot, above the 150 uV stretch figure.
 - The correction amplifiers' offset (0.37 mV and 0.44 mV sigma) and the offset search's residue (2 of 30 samples outside 15 nA) are above their budgets. Their share of the Q spread is included in the mismatch row, which meets its limit.
 - With a 50 MHz clock the first decision of the offset search comes before the offset DAC has fully settled. That decision takes only the sign of the offset. A search with a large offset (-411 nA) ended one code low at 20 MHz and 50 MHz, and the cause is not found.
 - At -40 C, three of eight recorded runs locked the tuning loop in the opposite polarity to the kick, and Q in both polarities is recorded for 10 of 30 mismatch samples (at most 0.21 dB apart). The cause is not found.
-- Power is judged at tt only (0.402 mW). It grows with the fast process, the high supply and the high trim codes.
+- Power is judged at tt only. It grows with the fast process, the high supply and the high trim codes.
+- The model's HD3 is a bound, 13 dB to 28 dB above the transistors' (see Model).
