@@ -33,6 +33,17 @@ def trim_lines(code):
     return "\n".join(f"vt{bit} t{bit} 0 dc {{vdd*{bits[bit]}}}" for bit in range(4))
 
 
+def bias_lines(code, loaded=()):
+    """Supply, reference, bias at one code and the replica that sets VCM; the bias
+    outputs not named in loaded are held at 0.6 V, the sink IQ at VQ's bias."""
+    lines = ["vdd vdd 0 {vdd}", "biref 0 iref i=10u*(temper+273.15)/300.15", trim_lines(code),
+             "vpd pd_n 0 dc {vdd}", "xbias iref t0 t1 t2 t3 pd_n vfreq ibc ibga ibgb iq vdd 0 kriq_bias"]
+    lines += [f"v{node} {node} 0 dc 0.6" for node in ("ibc", "ibga", "ibgb") if node not in loaded]
+    lines += [f"viq iq 0 dc {VQ_BIAS}", "", "* replica sets VCM",
+              "xrep vcm vcm vcm vcm vfreq vqs vfreq vdd 0 kriq_ota", f"vqs vqs 0 dc {VQ_BIAS}"]
+    return "\n".join(lines)
+
+
 def grid(start, stop, step):
     count = int(round((stop - start) / step)) + 1
     return start + step * np.arange(count)
@@ -86,19 +97,7 @@ def law_deck(header, netlist, code):
     return f"""* KRIQ transconductor laws, code {code}
 {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
-biref 0 iref i=10u*(temper+273.15)/300.15
-{trim_lines(code)}
-vpd pd_n 0 dc {{vdd}}
-xbias iref t0 t1 t2 t3 pd_n vfreq ibc ibga ibgb iq vdd 0 kriq_bias
-vibc ibc 0 dc 0.6
-vibga ibga 0 dc 0.6
-vibgb ibgb 0 dc 0.6
-viq iq 0 dc {VQ_BIAS}
-
-* replica sets VCM
-xrep vcm vcm vcm vcm vfreq vqs vfreq vdd 0 kriq_ota
-vqs vqs 0 dc {VQ_BIAS}
+{bias_lines(code)}
 
 * output law, common mode floating as on the master
 xout vcm vcm op on vfreq vqs vfreq vdd 0 kriq_ota
@@ -204,14 +203,7 @@ def cmp_deck(header, netlist):
     return f"""* KRIQ comparator offset and delay
 {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
-biref 0 iref i=10u*(temper+273.15)/300.15
-{trim_lines(8)}
-vpd pd_n 0 dc {{vdd}}
-xbias iref t0 t1 t2 t3 pd_n vfreq ibc ibga ibgb iq vdd 0 kriq_bias
-viq iq 0 dc {VQ_BIAS}
-xrep vcm vcm vcm vcm vfreq vq vfreq vdd 0 kriq_ota
-vq vq 0 dc {VQ_BIAS}
+{bias_lines(8, loaded=("ibc", "ibga", "ibgb"))}
 
 * input around the master's common mode, 1 ns edges
 einp ip vcm vid 0 0.5
@@ -220,8 +212,8 @@ vid vid 0 dc 0 pwl(0 -10m 200n -10m 201n 10m 600n 10m 601n -10m)
 xcmp ip in ibc pd_n cmp cmpb vdd 0 kriq_cmp
 
 * next stage: the two Gm cells' enables
-xga ip in cmp ibga vq vdd 0 kriq_gmq
-xgb in ip cmpb ibgb vq vdd 0 kriq_gmq
+xga ip in cmp ibga vqs vdd 0 kriq_gmq
+xgb in ip cmpb ibgb vqs vdd 0 kriq_gmq
 
 .control
 set num_threads=1
@@ -247,18 +239,9 @@ def gmq_deck(header, netlist):
     return f"""* KRIQ Q-loop transconductor curve
 {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
-biref 0 iref i=10u*(temper+273.15)/300.15
-{trim_lines(8)}
-vpd pd_n 0 dc {{vdd}}
-xbias iref t0 t1 t2 t3 pd_n vfreq ibc ibga ibgb iq vdd 0 kriq_bias
-vibc ibc 0 dc 0.6
-vibgb ibgb 0 dc 0.6
-xrep vcm vcm vcm vcm vfreq vqb vfreq vdd 0 kriq_ota
-vqb vqb 0 dc {VQ_BIAS}
+{bias_lines(8, loaded=("ibga",))}
 
-* sink at VQ's bias, the reference current's value there
-viq iq 0 dc {VQ_BIAS}
+* the Gm cell into a source at VQ's bias
 einp ip vcm vid 0 0.5
 einn in vcm vid 0 -0.5
 vid vid 0 dc 0
@@ -288,17 +271,7 @@ def sense_deck(header, netlist):
     return f"""* KRIQ common-mode sense conductance
 {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
-biref 0 iref i=10u*(temper+273.15)/300.15
-{trim_lines(8)}
-vpd pd_n 0 dc {{vdd}}
-xbias iref t0 t1 t2 t3 pd_n vfreq ibc ibga ibgb iq vdd 0 kriq_bias
-vibc ibc 0 dc 0.6
-vibga ibga 0 dc 0.6
-vibgb ibgb 0 dc 0.6
-viq iq 0 dc {VQ_BIAS}
-xrep vcm vcm vcm vcm vfreq vq vfreq vdd 0 kriq_ota
-vq vq 0 dc {VQ_BIAS}
+{bias_lines(8)}
 
 * every input held {SMALL_V * 1e3:g} mV either side of VCM
 ehigh high 0 vcm 0 1
