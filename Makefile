@@ -73,3 +73,8 @@ blocks:
 
 clean:
 	rm -rf build
+
+# Logic through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	flow/run.sh
