@@ -4,12 +4,10 @@ LOGIC_BUILD := build/logic
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
-CTRL_PORTS := CLK RST_N EN CMP PD_N AZ QEN KICK READY OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0
 CTRL_CLOCKS_MHZ := 10 50
 YOSYS ?= yosys
 IVERILOG ?= iverilog
 VVP ?= vvp
-PYTHON ?= python3
 
 .PHONY: logic ctrl-counts ctrl-counts-gate
 
@@ -21,12 +19,28 @@ $(LOGIC_BUILD)/$(STDCELL_LIB): $(STDCELL)/lib/$(STDCELL_LIB)
 	mkdir -p $(@D)
 	ln -sf $< $@
 
-$(LOGIC_BUILD)/kriq_ctrl.v: rtl/kriq_ctrl.sv rtl/kriq_ctrl.ys $(LOGIC_BUILD)/$(STDCELL_LIB)
+# Pin order of the kit's subcircuits, one module a cell, for write_spice
+$(LOGIC_BUILD)/sg13g2_stdcell_pins.v: $(STDCELL_SPICE)
+	mkdir -p $(@D)
+	awk 'tolower($$1) == ".subckt" { printf "module %s(", $$2; \
+		for (i = 3; i <= NF; i++) printf "%s %s%s", ($$i ~ /^(VDD|VSS)$$/ ? "input" : "inout"), $$i, (i < NF ? ", " : ""); \
+		print "); endmodule" }' $< > $@
+
+# The script writes the mapped Verilog and kriq_ctrl_cells.spice in one run.
+$(LOGIC_BUILD)/kriq_ctrl.v: rtl/kriq_ctrl.sv rtl/kriq_ctrl.ys $(LOGIC_BUILD)/$(STDCELL_LIB) \
+		$(LOGIC_BUILD)/sg13g2_stdcell_pins.v
 	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/yosys.log -s rtl/kriq_ctrl.ys
 
-$(LOGIC_BUILD)/kriq_ctrl.spice: $(LOGIC_BUILD)/kriq_ctrl.v rtl/ys2spice.py $(STDCELL_SPICE)
-	$(PYTHON) rtl/ys2spice.py $< --lib $(STDCELL_SPICE) --ports "$(CTRL_PORTS)" \
-		--source rtl/kriq_ctrl.sv -o $@
+# Every internal net of the logic gets an estimated wire load of 2 fF, as
+# every schematic does until it is drawn. A jumper source or an open pin from
+# write_spice stops the build.
+$(LOGIC_BUILD)/kriq_ctrl.spice: $(LOGIC_BUILD)/kriq_ctrl.v
+	awk '/^V|_NC/ { print "kriq_ctrl_cells.spice: " $$0 > "/dev/stderr"; exit 1 } \
+		/^\.SUBCKT kriq_ctrl_cells / { inside = 1; for (i = 3; i <= NF; i++) port[$$i] } \
+		inside && /^X/ { for (i = 2; i < NF; i++) if (!($$i in port) && !($$i in seen)) { seen[$$i]; net[++count] = $$i } } \
+		inside && /^\.ENDS/ { for (i = 1; i <= count; i++) print "Cwire" i, net[i], "VSS 2f"; inside = 0 } \
+		{ print }' $(LOGIC_BUILD)/kriq_ctrl_cells.spice > $@.tmp
+	mv $@.tmp $@
 
 $(LOGIC_BUILD)/counts_tb.vvp: tests/ctrl/counts_tb.sv rtl/kriq_ctrl.sv
 	mkdir -p $(@D)
