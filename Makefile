@@ -111,3 +111,8 @@ plots: logic layout python-packages
 	$(PYTHON) doc/plots/plot_dac.py $(SIM_RUNS)/kriq.sim.dac/spec/dac/tt_temp_27_vdd_1.2 doc/dac_tt.png
 	$(PYTHON) doc/plots/plot_noise.py $(SIM_RUNS)/kriq.sim.noise/spec/noise/tt doc/noise_tt.png
 	$(PYTHON) doc/plots/plot_startup.py $(SIM_RUNS)/kriq.sim.system/spec/system/tt doc/startup_tt.png
+
+# Logic through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	flow/run.sh
