@@ -78,3 +78,11 @@ clean:
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# Supply current of the gate-level logic at 20 MHz, tt, outside CI (about 35 minutes; results in doc/logic.md)
+.PHONY: logic-power
+logic-power: logic
+	mkdir -p build/logic_power
+	cd benches && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
+		ngspice -b logic_power.sp > ../build/logic_power/logic_power.log 2>&1; \
+		status=$$?; grep '^logic_power:' ../build/logic_power/logic_power.log; exit $$status

@@ -236,3 +236,15 @@ In the same record (tt process, mismatch seeds 1 to 5, whole macro from EN, kriq
 ## Common-mode step inside the start-up recovery
 
 The cmfb bench stepped the input common mode at 16 us, but the correction loops recover from start-up only by about 22 us: OUT was still 3.7 mV off the master's common mode and falling at 14 us to 16 us at ss_cold (cmfb bench, CI run of revision 7a37f75). The overshoot was therefore read on a moving baseline, which gave 7.8% at tt, 0.2% at ss_cold and 18.6% at ff_hot. The step now comes at 26 us and the final value is taken from 38 us to 40 us, which gives 11.1% at tt, 6.9% at ss_cold and 18.3% at ff_hot (cmfb bench, extracted core), so the row is missed at tt as well as at ff_hot.
+
+## Gate-level netlist from write_spice
+
+The gate-level SPICE is now written by Yosys's write_spice in the same run as the mapped Verilog, in place of the project's own converter. Three traps were met. read_verilog marks an empty module as a blackbox, and `add -global_input` joins a supply only to instances of modules that are not blackboxes, so the first netlist left VDD and VSS of every cell as _NC nets. The cell modules written from the kit's .subckt lines are therefore read with -noblackbox and marked as blackboxes only after VDD and VSS are joined. read_slang orders the module's ports on its own (CLK EN RST_N CMP instead of the RTL's CLK RST_N EN CMP), so a wrapper gives kriq_ctrl the co-simulation view's port order. write_spice writes the top module as a bare netlist without .subckt, so the top attribute is cleared first. The new netlist has the same 186 cells with the same connections, and the same 175 wire loads, as the converter's (`make logic`, compared instance by instance).
+
+## Logic power run stopped at a clock edge
+
+The first logic power run (benches/logic_power.sp, tt, schematic) stopped with "timestep too small, trouble with node clk" at 3.0 us, just after a clock edge. Runs with a larger iteration limit (itl4 = 100), with a 1 ns largest step, and without the comparator stand-in stopped at edges at 2.3 us and 1.78 us, so the behavioural sources were not the cause. With the inputs driven by sg13g2_buf_4 cells on a bench supply of their own (the drivers that the flow's constraints assume), one run passed 4.5 us, but the next stopped at 1.65 us in the clock buffer, and looser tolerances (abstol 1e-10, vntol 1e-5, rshunt 1e12) stopped at 1.75 us. Every failure was with gear integration. The deck now integrates with trap, which passed 4.5 us and gives a supply current within 2% of the gear run that passed, in which only CLK was buffered (13.8 uA against 13.6 uA from 0.1 us to 4.45 us). `make sim-gates` also stopped with "timestep too small" and uses gear.
+
+## Logic current above its budget
+
+The power plan gave the logic 5 uA at 20 MHz. The gate-level logic draws 13.1 uA while it waits after EN and 14.2 uA during the search (benches/logic_power.sp at tt with the transient cut to 4.5 us, schematic gates with 2 fF wire loads). The cause is the clock: every one of the 34 flip-flops is clocked every cycle, and the 11-bit counter and the search registers are enabled through their D inputs, not by a gated clock. The power row still holds with it (about 0.419 mW against 0.45 mW at tt). A clock gate on the counter and the code registers while they hold would bring it near the budget. The RTL is not changed in this revision.
