@@ -11,7 +11,7 @@ kriq_ctrl (rtl/kriq_ctrl.sv) powers the macro up, searches the master's offset c
 
 ## Gate-level netlist
 
-`make logic` maps the RTL to 186 kit cells (1960 transistors, 34 of them flip-flops) and writes both views in one Yosys run. Yosys's write_spice takes each cell's pins in the order of the cell's module, while the kit's subcircuits put the outputs first and VDD VSS last. The script therefore reads the cells again from the .subckt lines of the kit's sg13g2_stdcell.spice (logic.mk turns them into build/logic/sg13g2_stdcell_pins.v), joins VDD and VSS to every instance, and wraps the mapped module so that its ports follow the co-simulation view:
+`make logic` maps the RTL to 186 kit cells, 34 of them flip-flops (1960 transistors), and writes both views in one Yosys run. Yosys's write_spice takes each cell's pins in the order of the cell's module, while the kit's subcircuits put the outputs first and VDD VSS last. The script therefore reads the cells again from the .subckt lines of the kit's sg13g2_stdcell.spice (logic.mk turns them into build/logic/sg13g2_stdcell_pins.v), joins VDD and VSS to every instance, and wraps the mapped module so that its ports follow the co-simulation view:
 
     .subckt kriq_ctrl CLK RST_N EN CMP PD_N AZ QEN KICK READY OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 VDD VSS
 
