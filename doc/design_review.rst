@@ -6,7 +6,7 @@ concrete cases through it. A second reading of the plan added cases R2-1 to R2-3
 was then reviewed by simulation and reading (R3-1 to R3-10), and the revised plan by reading
 (R4-1 to R4-5). Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Unless a row names another run, figures come from
-``signoff run signoff/kriq.toml`` in the run of .ci/run on a clean clone of revision 7a37f75
+``signoff run signoff/kriq.toml`` in the run of .ci/run on a clean clone of revision 450734e
 (2026-12-22), with kriq_core simulated from its extracted layout and the other blocks from
 their schematics with estimated wire loads.
 A row marked *not run yet* has no result so far.
@@ -134,7 +134,7 @@ A row marked *not run yet* has no result so far.
        (M8, M9). The master and the replica carry the same fingers on VFREQ.
      - Project rows on the cmfb bench at every corner. cm_q_shift: 0.035, 0.050, 0.031 dB (met).
        cm_phase_margin: 85.9, 90.6, 80.7 deg (met). cm_step, with the step at 26 us after the loops
-       have recovered (cmfb bench after revision 7a37f75): 11.1%, 6.9%, 18.3% against 10%, missed
+       have recovered: 11.1%, 6.9%, 18.3% against 10%, missed
        at tt and ff_hot after three recorded attempts (design notes), listed in signoff/pending.
    * - R3-2
      - Over 30 mismatch samples the gain at f0 was -3.39 dB mean and 0.90 dB sigma, with 6 of 30

@@ -21,45 +21,55 @@ CLK, RST_N, EN ─► kriq_ctrl ─► PD_N, AZ, OTRIM, QEN, KICK (kriq_qstart),
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kriq.toml` in a run of .ci/run on a clean clone of revision 7a37f75 on 2026-12-22 (later commits changed documents only), with kriq_core simulated from its extracted layout and every other block from its schematic with estimated wire loads, and with the logic running in Icarus through d_cosim. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. Rows that are not yet met or not yet built are listed in signoff/pending.
+Every figure below comes from `signoff run signoff/kriq.toml` in a run of .ci/run on a clean clone of revision 450734e on 2026-12-22 (later commits changed documents only). The Netlist column says what was simulated: extracted means kriq_core from its extracted layout with every other block from its schematic with estimated wire loads and the logic in Icarus through d_cosim; model means the real-number model with its parameters from block runs at the same corner; RTL means kriq_ctrl in Icarus; routed means the logic after the stock OpenROAD flow. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. Rows that are not yet met are listed in signoff/pending, and doc/datasheet.md gives the curves.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -2.92 dB | -3.36 dB | -2.45 dB | acq |
-| Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.87 MHz (code 7) | 10.08 MHz (code 14) | 9.96 MHz (code 1) | trim |
-| Drift from the trimmed cutoff | 12% | 3.31% (worst of four, 85 C and 1.08 V) | | | drift at tt |
-| VQ settling after EN | 30 us | 12.9 us | 19.9 us | 12.2 us | system |
-| VQ ripple, 26 us to 30 us | 5 mV pp | 0.002 mV | 0.73 mV | 0.0005 mV | system |
-| Input-referred offset, sigma of 30 samples | 4 mV | 2.82 mV | | | offset at tt |
-| HD3, 100 mV peak differential at 1 MHz | -40 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 |
-| Power at tt | 0.45 mW | 0.402 mW (*thin*) | | | system |
-| Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.3 dB (*thin* against 20 dB) | 27.0 dB | 21.1 dB | system |
-| VQ settling after a +10% reference step | 30 us | 0.80 us | 0.95 us | 0.45 us | system |
-| R2 for a loop Q of 1/2 (recorded) | none | 12.4 kohm | 0 (gd alone overdamps) | 23.8 kohm | loop |
-| HD3 stretch | -50 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 |
-| Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 159 uV | 133 uV | 184 uV | noise |
-| Q over 30 mismatch samples from EN through the search (project row) | -4.5 dB to -1.5 dB | -3.17 dB to -2.64 dB, sigma 0.150 dB | | | qmis at tt |
-| Q shift at VCM ± 10 mV (project row) | 0.5 dB | 0.035 dB | 0.050 dB | 0.031 dB | cmfb |
-| Overshoot of a 10 mV common-mode step (project row) | 10% | 11.1% (missed, pending) | 6.9% | 18.3% (missed, pending) | cmfb, revision after 7a37f75 (see below) |
-| Phase margin of the correction loops (project row) | 60 deg | 85.9 deg | 90.6 deg | 80.7 deg | cmfb |
-| Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac |
-| 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -2.92 dB | -3.36 dB | -2.45 dB | acq | extracted |
+| Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.87 MHz (code 7) | 10.08 MHz (code 14) | 9.96 MHz (code 1) | trim | extracted |
+| Drift from the trimmed cutoff | 12% | 3.31% (worst of four, 85 C and 1.08 V) | | | drift at tt | extracted |
+| VQ settling after EN | 30 us | 12.9 us | 19.9 us | 12.2 us | system | extracted |
+| VQ ripple, 26 us to 30 us | 5 mV pp | 0.002 mV | 0.73 mV | 0.0005 mV | system | extracted |
+| Input-referred offset, sigma of 30 samples | 4 mV | 2.82 mV | | | offset at tt | extracted |
+| HD3, 100 mV peak differential at 1 MHz | -40 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
+| Power at tt, logic in Icarus | 0.45 mW | 0.402 mW (*thin*) | | | system | extracted |
+| Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.3 dB (*thin* against 20 dB) | 27.0 dB | 21.1 dB | system | extracted |
+| VQ settling after a +10% reference step | 30 us | 0.80 us | 0.95 us | 0.45 us | system | extracted |
+| Model cutoff against the transistors, code 8 | 3% | -0.73% | -0.95% | -0.47% | model | model against extracted |
+| Failures of the logic's self-checking bench | 0 | 0 of 2664 checks | | | ctrl | RTL around the model |
+| Unknown logic outputs after reset | 0 | 0 of 6634 samples | | | ctrl | RTL |
+| Worst setup slack, 50 MHz, slow and fast corners, 5% derate | 0 ns | 5.245 ns | | | flow | routed |
+| Worst hold slack, same | 0 ns | 0.130 ns | | | flow | routed |
+| Routing violations | 0 | 0 | | | flow | routed |
+| R2 for a loop Q of 1/2 (recorded) | none | 12.4 kohm | 0 (gd alone overdamps) | 23.8 kohm | loop | extracted |
+| HD3 stretch | -50 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
+| Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 159 uV | 133 uV | 184 uV | noise | extracted |
+| Q over 30 mismatch samples from EN through the search (project row) | -4.5 dB to -1.5 dB | -3.17 dB to -2.64 dB, sigma 0.150 dB | | | qmis at tt | extracted |
+| Q shift at VCM ± 10 mV (project row) | 0.5 dB | 0.035 dB | 0.050 dB | 0.031 dB | cmfb | extracted |
+| Overshoot of a 10 mV common-mode step (project row) | 10% | 11.1% (missed, pending) | 6.9% | 18.3% (missed, pending) | cmfb | extracted |
+| Phase margin of the correction loops (project row) | 60 deg | 85.9 deg | 90.6 deg | 80.7 deg | cmfb | extracted |
+| Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac | extracted |
+| 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac | extracted |
 
-The common-mode step row comes from `signoff sim signoff/kriq.toml cmfb` at each corner on the commit after the CI run, which moved the step from 16 us to 26 us, after the correction loops have recovered from start-up. The CI run's figures (7.8%, 0.2%, 18.6%) were taken on a baseline still recovering. .ci/run was not run again after that commit.
+The power row is the analog part alone, because the logic runs in Icarus and draws nothing there. A gate-level run of the logic at 20 MHz (`make logic-power`, doc/logic.md) gives 13.8 uA over its first 4.45 us, which adds 16.6 uW and makes about 0.419 mW. That share is almost three times its budget, and the whole run does not yet finish (signoff/pending).
+
+The model's cutoff comes from its own swept-tone search after its Q loop has settled, and the transistors' from the AC run of the trim bench's point deck at code 8. Both lock VQ within 1.4 mV of each other. The trim procedure (`make trim`, doc/trim.md) picks the same code on the model and on the extracted netlist at ss, and the neighbouring code at tt and ff, where two codes lie almost equally far from -3 dB. The model's HD3 (`make linearity`, doc/linearity.md) is 13 dB to 28 dB above the transistors' at 100 mV, because the model holds VQ static at the signal frequency, so it is a bound.
+
+The planted faults are all caught in the same run: swapped C1 and C2 (q_gain), the input pair's finger width given as its width in the transconductor's schematic (the model's fitted gm falls by about 40%, and model_fc reads 40% to 42%), and KICK one cycle long (the logic bench counts 13 failures).
 
 The drawn core alone, with its bias, VQ and the correction loops' gates set by servos in benches/core_acq.sp, gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml` in the same CI run), with zero DRC errors and an LVS match.
 
 ![Start-up and two-tone window at tt](doc/system_tt.png)
 
-The plot is drawn by benches/plot_system.py from the system bench at tt of the run above. The offset search runs from 1.7 us to 7.75 us with VQ held at its preset, KICK and QEN follow at 7.75 us, and VQ locks about 13 us after EN. The output oscillates until VQ nears lock. The correction loops recover from start-up by about 22 us, the two tones run from 30 us to 35 us, and the +10% reference step comes at 36 us.
+The plot is drawn by benches/plot_system.py from the system bench at tt of the CI run of revision 7a37f75, whose analog netlists are those of the run above. The offset search runs from 1.7 us to 7.75 us with VQ held at its preset, KICK and QEN follow at 7.75 us, and VQ locks about 13 us after EN. The output oscillates until VQ nears lock. The correction loops recover from start-up by about 22 us, the two tones run from 30 us to 35 us, and the +10% reference step comes at 36 us.
 
 The loop locks to a steady VQ. At ss_cold VQ still moves by under 1 mV in the ripple window while the correction loops finish their recovery. The loop bench measures a loop Q of 0.33 at tt with the drawn R2 (34.7 kohm), from the full characteristic equation with the master's conductance at lock, and at ss_cold that conductance alone overdamps the loop. Untrimmed (code 8), the cutoff is 10.24 MHz at tt, 8.23 MHz at ss and 12.73 MHz at ff (trim bench).
 
-The offset search found codes 16 to 49 over the 30 samples, and left a residue of 9.3 nA sigma (qmis bench). The DAC's curve runs from 7.60 MHz at code 0 to 12.75 MHz at code 15 at tt (dac bench):
+The offset search found codes 16 to 49 over the 30 samples, and left a residue of 9.3 nA sigma (qmis bench). The DAC's curve runs from 7.66 MHz at code 0 to 12.84 MHz at code 15 at tt, 27 C and 1.2 V (dac bench):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fc (MHz) | 7.60 | 7.90 | 8.19 | 8.48 | 8.82 | 9.16 | 9.48 | 9.80 | 10.17 | 10.53 | 10.87 | 11.22 | 11.66 | 12.03 | 12.40 | 12.75 |
+| fc (MHz) | 7.66 | 7.96 | 8.26 | 8.54 | 8.89 | 9.22 | 9.55 | 9.87 | 10.24 | 10.60 | 10.95 | 11.30 | 11.74 | 12.12 | 12.48 | 12.84 |
 
 ## Layout
 
@@ -76,7 +86,7 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | `make sim` | The main job: the whole macro at tt with its logic, from EN through the offset search, the two-tone window and the reference step. It prints the figures and writes build/plots/system_tt.png. |
 | `make test` | The tests: the measurement, trim, loop, correction-loop, mismatch, model, record and plot code, the model's known answers in Icarus, and the logic's counts and offset search at 10 MHz and 50 MHz. |
 | `make layout` | Draws the core into build/gds/kriq_core.gds. |
-| `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner with the core extracted (about 29 minutes on 8 cores). CI also runs signoff/kriq_core.toml. |
+| `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner with the core extracted, and the planted faults (about 35 minutes on 8 cores). CI also runs signoff/kriq_core.toml. |
 | `make trim` | The trim procedure on the model at every corner and on the whole macro with the core extracted at each process corner, outside CI (about 15 minutes; record in doc/trim.md). |
 | `make linearity` | HD2 and HD3 of the model from 10 mV to 300 mV and 100 kHz to 10 MHz at every corner, with the hd3 bench's point beside it, outside CI (about 20 minutes; record in doc/linearity.md and doc/hd3_model.png). |
 | `make ctrl`, `make flow` | The logic's self-checking bench around the model with its reset test, and the stock OpenROAD flow on the logic, each as its sign-off bench. |

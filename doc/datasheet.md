@@ -34,7 +34,7 @@ Set the trim code on TRIM3 to TRIM0, release RST_N and raise EN. The logic power
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kriq.toml` in the CI run on a clean clone of revision 7a37f75, with kriq_core simulated from its extracted layout (marked extracted), every other block from its schematic with estimated wire loads, and the logic in Icarus through d_cosim. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. None of the figures comes from the model yet.
+Every figure below comes from `signoff run signoff/kriq.toml` in the CI run on a clean clone of revision 450734e (2026-12-22). The Netlist column says what was simulated: extracted means kriq_core from its extracted layout, every other block from its schematic with estimated wire loads, and the logic in Icarus through d_cosim; model means the real-number model with its parameters from block runs at the same corner; RTL means kriq_ctrl in Icarus; routed means the logic after the stock OpenROAD flow. A figure whose margin to its limit is below a fifth of the limit is marked *thin*.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -45,20 +45,26 @@ Every figure below comes from `signoff run signoff/kriq.toml` in the CI run on a
 | VQ ripple, 26 us to 30 us | 5 mV pp | 0.002 mV | 0.73 mV | 0.0005 mV | system | extracted |
 | Input-referred offset, sigma of 30 samples | 4 mV | 2.82 mV | | | offset at tt | extracted |
 | HD3, 100 mV peak differential at 1 MHz | -40 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
-| Power at tt | 0.45 mW | 0.402 mW (*thin*) | | | system | extracted |
+| Power at tt, logic in Icarus | 0.45 mW | 0.402 mW (*thin*) | | | system | extracted |
 | Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.3 dB (*thin* against 20 dB) | 27.0 dB | 21.1 dB | system | extracted |
 | VQ settling after a +10% reference step | 30 us | 0.80 us | 0.95 us | 0.45 us | system | extracted |
+| Model cutoff against the transistors, code 8 | 3% | -0.73% | -0.95% | -0.47% | model | model against extracted |
+| Failures of the logic's self-checking bench | 0 | 0 of 2664 checks | | | ctrl | RTL around the model |
+| Unknown logic outputs after reset | 0 | 0 of 6634 samples | | | ctrl | RTL |
+| Worst setup slack, 50 MHz, slow and fast corners, 5% derate | 0 ns | 5.245 ns | | | flow | routed |
+| Worst hold slack, same | 0 ns | 0.130 ns | | | flow | routed |
+| Routing violations | 0 | 0 | | | flow | routed |
 | R2 for a loop Q of 1/2 (recorded) | none | 12.4 kohm | 0 (gd alone overdamps) | 23.8 kohm | loop | extracted |
 | HD3 stretch | -50 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
 | Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 159 uV | 133 uV | 184 uV | noise | extracted |
 | Q over 30 mismatch samples from EN through the search (project row) | -4.5 dB to -1.5 dB | -3.17 dB to -2.64 dB, sigma 0.150 dB | | | qmis at tt | extracted |
 | Q shift at VCM ± 10 mV (project row) | 0.5 dB | 0.035 dB | 0.050 dB | 0.031 dB | cmfb | extracted |
-| Overshoot of a 10 mV common-mode step (project row) | 10% | 11.1% (missed) | 6.9% | 18.3% (missed) | cmfb, revision 7674651 | extracted |
+| Overshoot of a 10 mV common-mode step (project row) | 10% | 11.1% (missed, pending) | 6.9% | 18.3% (missed, pending) | cmfb | extracted |
 | Phase margin of the correction loops (project row) | 60 deg | 85.9 deg | 90.6 deg | 80.7 deg | cmfb | extracted |
 | Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac | extracted |
 | 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac | extracted |
 
-The common-mode step row comes from `signoff sim signoff/kriq.toml cmfb` at each corner on revision 7674651, which applies the step at 26 us, once the correction loops have recovered from start-up. The drawn core alone gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml` in the same CI run), with zero DRC errors and an LVS match.
+The power row leaves out the logic, which draws nothing in Icarus. A gate-level run of the logic at 20 MHz adds about 16.6 uW over its first 4.45 us (doc/logic.md), so the macro draws about 0.419 mW at tt. The drawn core alone gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml` in the same CI run), with zero DRC errors and an LVS match.
 
 ## Curves
 
@@ -127,7 +133,7 @@ model/kriq_model.sv is a real-number SystemVerilog model of the filter and the Q
 | Comparator | offset and separate rise and fall delays for a 10 mV step, output low while PD_N is low |
 | Gm cells and integrator | transconductance, zero-input current and saturation of the measured curve, reference current, R2, C2q and the capacitance on VQ |
 
-Its parameters come from block runs of kriq_ota, kriq_cmp, kriq_gmq, kriq_bias and kriq_cmfb, and from the macro with its nodes held, at the corner being simulated (model/kriq_extract.py, about 17 s on 3 cores). The model bench runs them, writes the parameter file in its run folder, and compares the model's -3 dB cutoff at code 8 with the transistors' at the same corner. `signoff sim signoff/kriq.toml model --corner C` on revision 417c94e gave:
+Its parameters come from block runs of kriq_ota, kriq_cmp, kriq_gmq, kriq_bias and kriq_cmfb, and from the macro with its nodes held, at the corner being simulated (model/kriq_extract.py, about 17 s on 3 cores). The model bench runs them, writes the parameter file in its run folder, and compares the model's -3 dB cutoff at code 8 with the transistors' at the same corner. The CI run of revision 450734e gave:
 
 | Corner | Model | Transistors (core extracted) | Difference |
 |---|---|---|---|
@@ -155,12 +161,14 @@ kriq_ctrl is synthesised to kit standard cells and routed by the kit's stock Ope
 
 | Check | Result | Run |
 |---|---|---|
-| Self-checking bench around the model at 10, 20 and 50 MHz | no failure in 2664 checks | `make ctrl` |
-| Reset test in Icarus | no unknown output in 6634 samples | `make ctrl` |
-| Setup slack at 50 MHz, slow and fast corners, 5% derate | 5.235 ns (slow) | flow bench on revision e9aa9a8 |
-| Hold slack, same | 0.129 ns (fast) | flow bench on revision e9aa9a8 |
-| Routing violations | 0 | flow bench on revision e9aa9a8 |
-| Routed block | 244 cells, core 85.4 um × 83.2 um | flow bench on revision e9aa9a8 |
+| Self-checking bench around the model at 10, 20 and 50 MHz | no failure in 2664 checks | ctrl bench, CI run of 450734e |
+| Reset test in Icarus | no unknown output in 6634 samples | ctrl bench, same run |
+| Setup slack at 50 MHz, slow and fast corners, 5% derate | 5.245 ns (slow), 5.699 ns (fast) | flow bench, same run |
+| Hold slack, same | 0.383 ns (slow), 0.130 ns (fast) | flow bench, same run |
+| Routing violations | 0 | flow bench, same run |
+| Routed block | 222 cells, die 13,978 um², core 6,554 um² | flow bench, same run |
+
+READY rises 1536 clock cycles after KICK whatever the comparator does while the loop settles, so that a loop that settles into a small limit cycle still raises it.
 
 ## Known limits
 
@@ -171,3 +179,4 @@ kriq_ctrl is synthesised to kit standard cells and routed by the kit's stock Ope
 - At -40 C, three of eight recorded runs locked the tuning loop in the opposite polarity to the kick, and Q in both polarities is recorded for 10 of 30 mismatch samples (at most 0.21 dB apart). The cause is not found.
 - Power is judged at tt only. It grows with the fast process, the high supply and the high trim codes.
 - The model's HD3 is a bound, 13 dB to 28 dB above the transistors' (see Model).
+- The logic draws about 13.8 uA at 20 MHz, almost three times its budget, and its whole gate-level power run does not yet finish.

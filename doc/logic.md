@@ -11,7 +11,7 @@ kriq_ctrl (rtl/kriq_ctrl.sv) powers the macro up, searches the master's offset c
 
 ## Gate-level netlist
 
-`make logic` maps the RTL to 186 kit cells, 34 of them flip-flops (1960 transistors), and writes both views in one Yosys run. Yosys's write_spice takes each cell's pins in the order of the cell's module, while the kit's subcircuits put the outputs first and VDD VSS last. The script therefore reads the cells again from the .subckt lines of the kit's sg13g2_stdcell.spice (logic.mk turns them into build/logic/sg13g2_stdcell_pins.v), joins VDD and VSS to every instance, and wraps the mapped module so that its ports follow the co-simulation view:
+`make logic` maps the RTL to 173 kit cells, 33 of them flip-flops (1900 transistors), and writes both views in one Yosys run. Yosys's write_spice takes each cell's pins in the order of the cell's module, while the kit's subcircuits put the outputs first and VDD VSS last. The script therefore reads the cells again from the .subckt lines of the kit's sg13g2_stdcell.spice (logic.mk turns them into build/logic/sg13g2_stdcell_pins.v), joins VDD and VSS to every instance, and wraps the mapped module so that its ports follow the co-simulation view:
 
     .subckt kriq_ctrl CLK RST_N EN CMP PD_N AZ QEN KICK READY OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 VDD VSS
 
@@ -51,20 +51,22 @@ CMP enters the two-flop synchroniser cmp_meta, cmp_sync. RST_N and EN form the a
 
 The bench prints setup_slack_ns and hold_slack_ns (the worse of the two corners), route_violations (the detailed router's count after its last iteration), each corner's slacks, the die and core area, the cell count and the run time. A missing report or a figure that does not read as a number makes it exit non-zero; tests/test_flow_figures.py holds the known-answer tests of flow/flow_figures.py.
 
-The figures below come from `signoff sim signoff/kriq.toml flow --corner tt` on revision e9aa9a8 (2026-12-22), with NUM_CORES = 2:
+The figures below come from the flow bench in the CI run of revision 450734e (2026-12-22), with NUM_CORES = 2 and the rest of the sign-off run beside it:
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack | 5.235 ns | 5.697 ns | at least 0 (flow_setup) |
-| Worst hold slack | 0.380 ns | 0.129 ns | at least 0 (flow_hold) |
+| Worst setup slack | 5.245 ns | 5.699 ns | at least 0 (flow_setup) |
+| Worst hold slack | 0.383 ns | 0.130 ns | at least 0 (flow_hold) |
 | Routing violations | 0 | | at most 0 (flow_route) |
 
 | Figure | Value |
 |---|---|
-| Die | 120.85 um × 120.85 um, 14,605 um² |
-| Core | 85.44 um × 83.16 um, 7,105 um² |
-| Cells (without fill) | 244, of them 34 flip-flops, 15 clock-tree cells and 26 repair buffers |
-| Run time | 97 s (detailed routing 40 s) |
+| Die | 13,978 um² |
+| Core | 6,554 um² |
+| Cells (without fill) | 222 |
+| Run time | 226 s in CI, 119 s alone (`signoff sim` on revision 7f31702) |
+
+On revision e9aa9a8, before READY stopped watching CMP and lost the flip-flop that did so, the same bench gave 244 cells and a die of 14,605 um² with slacks within 11 ps of these.
 
 The worst setup path runs from EN to PD_N, one AND gate and the port buffers against the 10 ns bound less the 4 ns output delay. Register-to-output paths keep more than 14 ns. The worst hold path is ready_q's own feedback at the fast corner, which the flow repaired up to its 0.1 ns margin. The detailed router cleared its markers in four iterations (99, 29, 18, 0).
 
@@ -80,4 +82,4 @@ The run is not complete yet. The 15 us transient stops with "timestep too small"
 | 1.75 us to 4.45 us (search, bits 5 and 4) | 14.2 uA | 17.0 uW |
 | 0.1 us to 4.45 us | 13.8 uA | 16.6 uW |
 
-Nearly all of it is the clock: 34 flip-flops and their clock inverters switch every cycle whether or not their data moves. The plan's budget was 5 uA, so the logic draws almost three times its share. Added to the system bench's 0.402 mW at tt, it gives about 0.419 mW against the 0.45 mW row.
+Nearly all of it is the clock: the 34 flip-flops of that revision and their clock inverters switch every cycle whether or not their data moves. The plan's budget was 5 uA, so the logic draws almost three times its share. Added to the system bench's 0.402 mW at tt, it gives about 0.419 mW against the 0.45 mW row.
