@@ -79,7 +79,7 @@ layout/kriq_core.py draws kriq_core with the kit's PCells: eight columns, a dumm
 
 ## Using it
 
-You need the sign-off command `signoff`, which the project's checks run on, with ngspice 45, Yosys with read_slang, Icarus Verilog 13, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `make sim` and `make test` install the Python packages that they import from requirements.txt, and nothing else is needed beyond these tools. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows that stand in signoff/pending.
+You need the sign-off command `signoff`, which the project's checks run on, with ngspice 45, Yosys with read_slang, Icarus Verilog 13, OpenROAD and OpenSTA with the stock OpenROAD flow under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `make sim` and `make test` install the Python packages that they import from requirements.txt, and nothing else is needed beyond these tools. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows that stand in signoff/pending.
 
 | Command | What it does |
 |---|---|

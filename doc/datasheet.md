@@ -94,6 +94,12 @@ VQ and the differential output from EN, with no input signal. The offset search 
 
 The differential output noise density at tt, 27 C and 1.2 V, at code 8. Integrated from 1 kHz to 20 MHz it gives 159 uV rms, against the stretch row's 150 uV. This is an estimate from ngspice's .noise with VQ and the master held at their settled values, because ngspice has no periodic noise analysis and the tuning loop is clocked. Flicker noise sets the density below about 100 kHz. Drawn by doc/plots/plot_noise.py from `signoff sim signoff/kriq.toml noise --corner tt`, revision 052ac25, extracted.
 
+## Layout
+
+![kriq_core as drawn by layout/kriq_core.py](kriq_core_layout.png)
+
+The drawn core (kriq_core) holds the four slaves, the master and the replica as eight columns in common-centroid order: a dummy column at each end, then S1, S3, the master, the replica, S2 and S4. Each pair is interdigitated A B B A, and the correction fingers sit in the rows of the current sources they trim. The core is 88.6 um by 53.8 um (4,765 um² as sign-off measures it), passes DRC and LVS, and every filter bench simulates it from its extracted netlist. The capacitors, the correction loops, the Q loop, the bias and the logic are not drawn yet. Drawn by layout/snapshot.py from `make layout`.
+
 ## Common mode
 
 VCM is the common mode of a replica transconductor, which equals the output common mode of every transconductor in the filter. It is set by the transistors' Vgs, so it moves with process, temperature and the trim code. `make headroom` on revision 0718810 (extracted) gives:
