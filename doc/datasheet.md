@@ -98,7 +98,7 @@ The differential output noise density at tt, 27 C and 1.2 V, at code 8. Integrat
 
 ![kriq_core as drawn by layout/kriq_core.py](kriq_core_layout.png)
 
-The drawn core (kriq_core) holds the four slaves, the master and the replica as eight columns in common-centroid order: a dummy column at each end, then S1, S3, the master, the replica, S2 and S4. Each pair is interdigitated A B B A, and the correction fingers sit in the rows of the current sources they trim. The core is 88.6 um by 53.8 um (4,765 um² as sign-off measures it), passes DRC and LVS, and every filter bench simulates it from its extracted netlist. The capacitors, the correction loops, the Q loop, the bias and the logic are not drawn yet. Drawn by layout/snapshot.py from `make layout`.
+The drawn core (kriq_core) holds the four slaves, the master and the replica as eight columns in common-centroid order: a dummy column at each end, then S1, S3, the master, the replica, S2 and S4. Each pair is interdigitated A B B A, and the correction fingers sit in the rows of the current sources they trim. The core is 88.6 um by 53.8 um (4,765 um² as sign-off measures it), passes DRC and LVS, and every filter bench simulates it from its extracted netlist. The capacitors, the correction loops, the Q loop, the bias and the logic are not drawn yet. Drawn by layout/snapshot.py from the GDS that `make layout` writes.
 
 ## Common mode
 
