@@ -4,9 +4,9 @@
 .include cells/kriq_filter.spice
 .include cells/kriq_qloop.spice
 
-* supply, and the PTAT reference with its +10% step at 36 us
+* supply, and the PTAT reference with its +10% step at 46 us
 vdd vdd 0 {vdd}
-biref 0 iref i=10u*(temper+273.15)/300.15*(1+0.1*min(max((time-36u)/10n,0),1))
+biref 0 iref i=10u*(temper+273.15)/300.15*(1+0.1*min(max((time-46u)/10n,0),1))
 
 * trim code pins, untrimmed centre unless a run sets code
 .param code=8
@@ -23,24 +23,25 @@ rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
 
-* 20 MHz clock, reset released at 20 ns, enable at 50 ns
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* 10 MHz clock, the lowest that the logic is specified for, which gives the longest start-up;
+* reset released at 20 ns, enable at 50 ns
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
 rrst rst_src rst_n 100
 ven en_src 0 pwl(0 0 50n 0 51n {vdd})
 ren en_src en 100
 
-* 1 MHz and 40 MHz at 50 mV peak differential each, on from 30 us to 35 us, once the correction loops have recovered from start-up
+* 1 MHz and 40 MHz at 50 mV peak differential each, on from 40 us to 45 us, after the settle window
 * the second source of each pair starts a whole number of periods later and cancels the first
-vp1a sp p1 sin(0 25m 1meg 30u)
-vp1b p1 p2 sin(0 -25m 1meg 35u)
-vp2a p2 p3 sin(0 25m 40meg 30u)
-vp2b p3 vcm sin(0 -25m 40meg 35u)
-vn1a sn n1 sin(0 -25m 1meg 30u)
-vn1b n1 n2 sin(0 25m 1meg 35u)
-vn2a n2 n3 sin(0 -25m 40meg 30u)
-vn2b n3 vcm sin(0 25m 40meg 35u)
+vp1a sp p1 sin(0 25m 1meg 40u)
+vp1b p1 p2 sin(0 -25m 1meg 45u)
+vp2a p2 p3 sin(0 25m 40meg 40u)
+vp2b p3 vcm sin(0 -25m 40meg 45u)
+vn1a sn n1 sin(0 -25m 1meg 40u)
+vn1b n1 n2 sin(0 25m 1meg 45u)
+vn2a n2 n3 sin(0 -25m 40meg 40u)
+vn2b n3 vcm sin(0 25m 40meg 45u)
 rinp sp inp 500
 rinn sn inn 500
 
@@ -56,7 +57,7 @@ xdut inp inn outp outn vcm iref trim3 trim2 trim1 trim0 clk rst_n en ready vdd 0
 .control
 set num_threads=1
 save v(xdut.vq) v(inp) v(inn) v(outp) v(outn) i(vdd) v(xdut.kick) v(xdut.pd_n) v(xdut.otrim5) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0)
-tran 1n 46u 0 1n
+tran 1n 56u 0 1n
 
 * KICK from the logic, as a check that it acted
 meas tran kick_rise_us when v(xdut.kick)=0.6 rise=1

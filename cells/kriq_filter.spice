@@ -1,9 +1,9 @@
 * KRIQ biquad with its capacitors
-.subckt kriq_filter INP INN OUTP OUTN MP MN VCM VFREQ VQ IREF PD_N VDD VSS
+.subckt kriq_filter INP INN OUTP OUTN MP MN VCM VFREQ VQ IREF PD_N QEN VDD VSS
 xcore INP INN N1P N1N OUTP OUTN MP MN VCM VFREQ VQ VCN1 VCOUT VDD VSS kriq_core
 
 * common-mode correction of N1 and OUT against the master
-xcmfb N1P N1N OUTP OUTN MP MN IREF PD_N VCN1 VCOUT VDD VSS kriq_cmfb
+xcmfb N1P N1N OUTP OUTN MP MN IREF PD_N QEN VFREQ VCN1 VCOUT VDD VSS kriq_cmfb
 
 * integrating capacitors
 * C1 MIM, 0.36 pF: the five cells on N1 add more than this
