@@ -66,12 +66,18 @@ xvc2_off VCOUT PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 * 0.96 uA, a preset slew of 0.3 V/us from VDD
 xtp1 TP1 PB TPS1 VDD sg13_lv_pmos w=4u l=4u ng=4
 xtps1 TPS1 PREN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* 30 nA more whenever the loop is not running, so a frozen loop drifts towards VFREQ at 9 mV/us.
+* A freeze therefore can't outlast its cause, and the DC solution has the loops running.
+xtf1 TP1 PB TFS1 VDD sg13_lv_pmos w=0.5u l=16u ng=1
+xtfs1 TFS1 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * output on the diode side, so the follower feeds back negatively through the second stage
 xp1 D1 VCN1 TP1 TP1 sg13_lv_pmos w=8u l=4u ng=2
 xp2 E1 VFREQ TP1 TP1 sg13_lv_pmos w=8u l=4u ng=2
 * the same for the OUT amplifier
 xtp2 TP2 PB TPS2 VDD sg13_lv_pmos w=4u l=4u ng=4
 xtps2 TPS2 PREN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xtf2 TP2 PB TFS2 VDD sg13_lv_pmos w=0.5u l=16u ng=1
+xtfs2 TFS2 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xq1 D2 VCOUT TP2 TP2 sg13_lv_pmos w=8u l=4u ng=2
 xq2 E2 VFREQ TP2 TP2 sg13_lv_pmos w=8u l=4u ng=2
 
@@ -87,26 +93,26 @@ xlp LN PB VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 xlc LN VSS cap_cmim w=14u l=14u
 
 * overload detectors
-* A small pair on each node's sense against the master's compares each side's current with 5/8 of
-* its tail. In weak inversion a side passes that at 14 mV (ss_cold) to 20 mV (ff_hot) of sensed
-* common-mode error, which an overload or the start-up oscillation gives and a 100 mV tone (a few mV
-* of ripple on N1) or a 10 mV common-mode step (under 8 mV on N1 and OUT) does not. 25% of margin at
-* balance covers the mirrors. The pairs stay on their nodes while the loops
+* A small pair on each node's sense against the master's compares each side's current with 11/16
+* of its tail. In weak inversion a side passes that at about 22 mV (ss_cold) to 32 mV (ff_hot) of
+* sensed common-mode error, which an overload or the start-up oscillation gives and a 100 mV tone
+* (a few mV of ripple on N1), a 10 mV common-mode step (under 8 mV on N1 and OUT) or VCN1 and VCOUT
+* at VFREQ (about 5 mV) do not. 37% of margin at balance covers the mirrors. The pairs stay on their nodes while the loops
 * are frozen, so the freeze lasts as long as the error.
-* 0.48 uA tails, 4u/4u pairs, 0.30 uA sinks mirrored from PB as the tails are, so the ratio holds
+* 0.48 uA tails, 4u/4u pairs, 0.33 uA sinks mirrored from PB as the tails are, so the ratio holds
 * where PB itself is off at the hot corner
 xdf DN PB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 xdn DN DN VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 xdt1 TD1 PB VDD VDD sg13_lv_pmos w=2u l=4u ng=2
 xda1 DA1 SN1 TD1 TD1 sg13_lv_pmos w=4u l=4u ng=1
 xdb1 DB1 SM TD1 TD1 sg13_lv_pmos w=4u l=4u ng=1
-xds1 DA1 DN VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5
-xdr1 DB1 DN VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5
+xds1 DA1 DN VSS VSS sg13_lv_nmos w=2.75u l=2u ng=2
+xdr1 DB1 DN VSS VSS sg13_lv_nmos w=2.75u l=2u ng=2
 xdt2 TD2 PB VDD VDD sg13_lv_pmos w=2u l=4u ng=2
 xda2 DA2 SOUT TD2 TD2 sg13_lv_pmos w=4u l=4u ng=1
 xdb2 DB2 SM TD2 TD2 sg13_lv_pmos w=4u l=4u ng=1
-xds2 DA2 DN VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5
-xdr2 DB2 DN VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5
+xds2 DA2 DN VSS VSS sg13_lv_nmos w=2.75u l=2u ng=2
+xdr2 DB2 DN VSS VSS sg13_lv_nmos w=2.75u l=2u ng=2
 * any side above its sink pulls ON low
 xoa1 ON DA1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xob1 ON DB1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
@@ -159,6 +165,8 @@ cw_tp1 TP1 VSS 2f
 cw_tp2 TP2 VSS 2f
 cw_tps1 TPS1 VSS 1f
 cw_tps2 TPS2 VSS 1f
+cw_tfs1 TFS1 VSS 0.5f
+cw_tfs2 TFS2 VSS 0.5f
 cw_ln LN VSS 3f
 cw_dn DN VSS 2f
 cw_td1 TD1 VSS 1f
