@@ -25,10 +25,10 @@ xt1 T1 PB VDD VDD sg13_lv_pmos w=6u l=4u ng=6
 * N1's sense on the output side, because the second stage inverts
 xa1 D1 SM T1 T1 sg13_lv_pmos w=32u l=4u ng=4
 xa2 E1 G1 T1 T1 sg13_lv_pmos w=32u l=4u ng=4
-* input switch: N1's sense while running, the master's while held, so the held pair is balanced
-* and the Miller capacitor keeps VCN1. Both nodes sit near 0.3 V, where an NMOS is well on.
-xg1n G1 RUN SN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xg1m G1 STOP SM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* input switch: N1's sense while running, the master's during the preset, so the main pair is
+* balanced and the preset pair alone sets VCN1. Both nodes sit near 0.3 V, where an NMOS is well on.
+xg1n G1 PREN SN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xg1m G1 PRE SM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * mirror load, long and in strong inversion so its offset share stays near 0.1 mV
 xa3 D1 D1 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
 xa4 E1 D1 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
@@ -48,8 +48,8 @@ xt2 T2 PB VDD VDD sg13_lv_pmos w=2u l=4u ng=2
 xb1 D2 SM T2 T2 sg13_lv_pmos w=32u l=4u ng=4
 xb2 E2 G2 T2 T2 sg13_lv_pmos w=32u l=4u ng=4
 * the same input switch
-xg2n G2 RUN SOUT VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xg2m G2 STOP SM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xg2n G2 PREN SOUT VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xg2m G2 PRE SM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xb3 D2 D2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
 xb4 E2 D2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
 xb5 VCOUT E2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
@@ -66,18 +66,12 @@ xvc2_off VCOUT PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 * 0.96 uA, a preset slew of 0.3 V/us from VDD
 xtp1 TP1 PB TPS1 VDD sg13_lv_pmos w=4u l=4u ng=4
 xtps1 TPS1 PREN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* 30 nA more whenever the loop is not running, so a frozen loop drifts towards VFREQ at 9 mV/us.
-* A freeze therefore can't outlast its cause, and the DC solution has the loops running.
-xtf1 TP1 PB TFS1 VDD sg13_lv_pmos w=0.5u l=16u ng=1
-xtfs1 TFS1 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * output on the diode side, so the follower feeds back negatively through the second stage
 xp1 D1 VCN1 TP1 TP1 sg13_lv_pmos w=8u l=4u ng=2
 xp2 E1 VFREQ TP1 TP1 sg13_lv_pmos w=8u l=4u ng=2
 * the same for the OUT amplifier
 xtp2 TP2 PB TPS2 VDD sg13_lv_pmos w=4u l=4u ng=4
 xtps2 TPS2 PREN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xtf2 TP2 PB TFS2 VDD sg13_lv_pmos w=0.5u l=16u ng=1
-xtfs2 TFS2 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xq1 D2 VCOUT TP2 TP2 sg13_lv_pmos w=8u l=4u ng=2
 xq2 E2 VFREQ TP2 TP2 sg13_lv_pmos w=8u l=4u ng=2
 
@@ -92,58 +86,15 @@ xlb LN MN MP VSS sg13_lv_nmos w=0.5u l=2u ng=1
 xlp LN PB VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 xlc LN VSS cap_cmim w=14u l=14u
 
-* overload detectors
-* A small pair on each node's sense against the master's compares each side's current with 11/16
-* of its tail. In weak inversion a side passes that at about 22 mV (ss_cold) to 32 mV (ff_hot) of
-* sensed common-mode error, which an overload or the start-up oscillation gives and a 100 mV tone
-* (a few mV of ripple on N1), a 10 mV common-mode step (under 8 mV on N1 and OUT) or VCN1 and VCOUT
-* at VFREQ (about 5 mV) do not. 37% of margin at balance covers the mirrors. The pairs stay on their nodes while the loops
-* are frozen, so the freeze lasts as long as the error.
-* 0.48 uA tails, 4u/4u pairs, 0.33 uA sinks mirrored from PB as the tails are, so the ratio holds
-* where PB itself is off at the hot corner
-xdf DN PB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-xdn DN DN VSS VSS sg13_lv_nmos w=2u l=2u ng=2
-xdt1 TD1 PB VDD VDD sg13_lv_pmos w=2u l=4u ng=2
-xda1 DA1 SN1 TD1 TD1 sg13_lv_pmos w=4u l=4u ng=1
-xdb1 DB1 SM TD1 TD1 sg13_lv_pmos w=4u l=4u ng=1
-xds1 DA1 DN VSS VSS sg13_lv_nmos w=2.75u l=2u ng=2
-xdr1 DB1 DN VSS VSS sg13_lv_nmos w=2.75u l=2u ng=2
-xdt2 TD2 PB VDD VDD sg13_lv_pmos w=2u l=4u ng=2
-xda2 DA2 SOUT TD2 TD2 sg13_lv_pmos w=4u l=4u ng=1
-xdb2 DB2 SM TD2 TD2 sg13_lv_pmos w=4u l=4u ng=1
-xds2 DA2 DN VSS VSS sg13_lv_nmos w=2.75u l=2u ng=2
-xdr2 DB2 DN VSS VSS sg13_lv_nmos w=2.75u l=2u ng=2
-* any side above its sink pulls ON low
-xoa1 ON DA1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-xob1 ON DB1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-xoa2 ON DA2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-xob2 ON DB2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-* A large output trips too: either device conducts once |OUTP - OUTN| passes about one threshold.
-* At the hot corner an overload shifts the common modes evenly about the master's, so the sensed
-* error stays small while the loops still wind up, and there the threshold is lowest (a 600 mV peak
-* output trips it at tt and ff_hot, 100 mV does not at any corner).
-xwa ON OUTP OUTN VSS sg13_lv_nmos w=0.5u l=2u ng=1
-xwb ON OUTN OUTP VSS sg13_lv_nmos w=0.5u l=2u ng=1
-* 60 nA into 0.12 pF, so the loops stay frozen through the ripple of a 1 MHz overload and 1.2 us after
-xop ON PB VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
-xoc ON VSS cap_cmim w=9u l=9u
-
 * hold logic
-* PREN = QEN and LN: the preset holds from power-up through the offset search and the kick until the
-* master unlatches. RUN = PREN and ON: the loops are held during the preset and frozen during an
-* overload. L 0.5u limits the crowbar current while LN and ON ramp through the threshold.
+* PREN = QEN and LN: the preset holds from power-up through the offset search and the kick until
+* the master unlatches. L 0.5u limits the crowbar current while LN ramps through the threshold.
 xn1p PRE QEN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 xn1q PRE LN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 xn1a PRE QEN N1S VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xn1b N1S LN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xi1p PREN PRE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xi1n PREN PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xn2p STOP PREN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-xn2q STOP ON VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-xn2a STOP PREN N2S VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-xn2b N2S ON VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-xi2p RUN STOP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xi2n RUN STOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * wire loads
 cw_sn1 SN1 VSS 5f
@@ -160,25 +111,12 @@ cw_z1 Z1 VSS 2f
 cw_z2 Z2 VSS 2f
 cw_g1 G1 VSS 2f
 cw_g2 G2 VSS 2f
-cw_run RUN VSS 2f
 cw_tp1 TP1 VSS 2f
 cw_tp2 TP2 VSS 2f
 cw_tps1 TPS1 VSS 1f
 cw_tps2 TPS2 VSS 1f
-cw_tfs1 TFS1 VSS 0.5f
-cw_tfs2 TFS2 VSS 0.5f
 cw_ln LN VSS 3f
-cw_dn DN VSS 2f
-cw_td1 TD1 VSS 1f
-cw_td2 TD2 VSS 1f
-cw_da1 DA1 VSS 1f
-cw_db1 DB1 VSS 1f
-cw_da2 DA2 VSS 1f
-cw_db2 DB2 VSS 1f
-cw_on ON VSS 3f
 cw_pre PRE VSS 1f
 cw_pren PREN VSS 3f
-cw_stop STOP VSS 3f
 cw_n1s N1S VSS 0.5f
-cw_n2s N2S VSS 0.5f
 .ends kriq_cmfb
