@@ -6,7 +6,7 @@ CONFIG := signoff/kriq.toml
 
 include rtl/logic.mk
 
-.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks layout crossings offset-records trim linearity plots clean
+.PHONY: all python-packages sim test test-python signoff dac-curve headroom blocks layout crossings offset-records trim linearity plots sim-gates clean
 
 # Icarus build of the logic for d_cosim, which needs a timescale
 logic: $(LOGIC_BUILD)/kriq_ctrl_cosim.vvp
@@ -23,12 +23,12 @@ python-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Whole macro at tt with its logic, figures and a plot of start-up and output
-sim: logic python-packages
+sim: logic layout python-packages
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 	$(PYTHON) benches/plot_system.py build/signoff/kriq.sim.system/spec/system/tt/system.txt build/plots/system_tt.png
 
-# Own tests: measurement code, netlist generator, trim search, logic counts
-test: logic test-python ctrl-counts
+# Own tests: measurement code, netlist generator, trim search, logic counts and the block benches
+test: logic test-python ctrl-counts blocks
 
 test-python: python-packages
 	$(PYTHON) -m pytest -v tests
@@ -42,23 +42,23 @@ build/gds/kriq_core.gds: layout/kriq_core.py
 	$(KLAYOUT_PYTHON) layout/kriq_core.py $@
 
 # Full sign-off, every bench at every corner
-signoff: logic
+signoff: logic layout python-packages
 	$(SIGNOFF) run $(CONFIG)
 
 # Cutoff at all 16 codes at tt (the DAC's curve), four codes at a time
-dac-curve:
+dac-curve: logic layout python-packages
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt
 
 # Transconductor headroom at codes 0 and 15, at every corner
-headroom:
+headroom: logic layout python-packages
 	$(SIGNOFF) sim $(CONFIG) headroom
 
 # Shortest benches at the crossings of the ranges and at codes 0 and 15, outside CI
-crossings: logic layout
+crossings: logic layout python-packages
 	benches/crossings.sh
 
 # Offset trim records: both lock polarities, a 50 MHz search and the code held across temperature, outside CI
-offset-records: logic layout
+offset-records: logic layout python-packages
 	$(PYTHON) benches/records/offset_trim.py all
 
 # Trim procedure on the model at every corner and on the extracted core at each
@@ -73,21 +73,21 @@ linearity: logic layout python-packages
 	$(PYTHON) doc/plots/plot_linearity.py build/records doc/hd3_model.png
 
 # Whole macro with the logic as transistors, outside CI (hours a corner)
-sim-gates: logic
+sim-gates: logic layout python-packages
 	$(SIGNOFF) sim $(CONFIG) system --corner tt -D ctrl_netlist=build/logic/kriq_ctrl.spice
 
-# Q-loop block benches at tt, plain ngspice decks with the kit's own start-up file
+# Q-loop and correction-loop block benches at tt, plain ngspice decks with the kit's own
+# start-up file, two at a time (about 7 minutes, most of it the offset trim's search).
+# A deck that stops, fails a measure or misses a figure fails the target.
 blocks:
-	cd benches/blocks && for deck in qloop_cmp qloop_gmq qloop_lock qloop_otrim cmfb_offset; do \
-		SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b $$deck.sp || exit 1; \
-	done
+	$(PYTHON) benches/blocks/run_blocks.py --jobs 2
 
 clean:
 	rm -rf build
 
 # Logic bench around the model and the reset test, in Icarus with the model's parameters at tt
 .PHONY: ctrl
-ctrl: layout
+ctrl: logic layout python-packages
 	$(SIGNOFF) sim $(CONFIG) ctrl --corner tt
 
 # Datasheet curves, one bench at one corner at a time. signoff sim clears a bench's runs

@@ -7,11 +7,6 @@ vcmoff cmy cmx dc 0
 vinp sp cmy dc 0 ac 0.5
 vinn sn cmy dc 0 ac -0.5
 
-* master output forcing, open during the transient
-* the correction loops follow the master's common mode, so the AC runs hold the master at its lock point
-rforce xdut.mp mpf 1e15
-vforce mpf xdut.mn dc 0
-
 .control
 set num_threads=1
 save v(vq) v(outp) v(outn) v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(vcm) v(xdut.mp) v(xdut.mn)
@@ -41,7 +36,7 @@ echo "n1_cm_step_mv = $&n1_step_mv"
 echo "out_cm_step_mv = $&out_step_mv"
 echo "cm_settle_err_mv = $&cm_settle_err_mv"
 
-* hold VQ and run AC at nominal input common mode
+* hold VQ and the master at their settled values, AC at the nominal input common mode
 * PD_N's pulse starts low, so the AC operating point gets it from a series source
 let vsupply = @vdd[dc]
 alter vpd_n_ac dc = $&vsupply

@@ -71,3 +71,10 @@ xdut inp inn outp outn vcm iref trim3 trim2 trim1 trim0 pd_n az qen kick otrim5 
 * VQ hold for small-signal runs, open during transients
 rhold vq vqh 1e15
 vhold vqh 0 dc 0
+
+* master forcing for small-signal runs, open during transients
+* The correction loops hold N1 and OUT at the master's common mode, which is that of VCM only
+* while the master sits at zero. A small-signal run therefore sets rforce = 1 and vforce to the
+* settled v0, as it sets rhold and vhold, or it reads the cutoff 13.6% high (acq deck at tt).
+rforce xdut.mp mpf 1e15
+vforce mpf xdut.mn dc 0 ac 0

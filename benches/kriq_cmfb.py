@@ -256,10 +256,6 @@ vcmoff cmy vcm dc 0
 vinp sp cmy dc 0 ac 0.5
 vinn sn cmy dc 0 ac -0.5
 
-* master output forcing, open during the transient
-rforce xdut.mp mpf 1e15
-vforce mpf xdut.mn dc 0
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -97,12 +97,6 @@ def point_deck(header_text, netlist, code):
 vinp sp vcm dc 0 ac 0.5
 vinn sn vcm dc 0 ac -0.5
 
-* master output forcing, open during the transient
-* The correction loops follow the master's common mode, so the AC run holds
-* the master at its lock point.
-rforce xdut.mp mpf 1e15
-vforce mpf xdut.mn dc 0
-
 .control
 set num_threads=1
 save v(vq) v(xdut.mp) v(xdut.mn)
@@ -289,10 +283,6 @@ vcmac cmx vcm dc 0 ac 0
 vinp sp cmx dc 0
 vinn sn cmx dc 0
 
-* master output forcing, open during the transient
-rforce xdut.mp mpf 1e15
-vforce mpf xdut.mn dc 0 ac 0
-
 * correction gates, held for the passive common-mode loop gain
 rhcn1 xdut.xfilter.vcn1 vhcn1 1e15
 vhcn1 vhcn1 0 dc 0
@@ -317,6 +307,8 @@ let vsupply = @vdd[dc]
 alter vpd_n_ac dc = $&vsupply
 alter rhold = 1
 alter vhold dc = $&vq_lock
+alter rforce = 1
+alter vforce dc = $v0s
 
 * common-mode loop gain from the input common mode to N1 and OUT
 * The correction loops act at 1 kHz, so their gates are held to see the
@@ -340,8 +332,6 @@ alter rhcn1 = 1e15
 alter rhcout = 1e15
 
 * master forced to +v0 and -v0: chord conductance, Gm and C1q
-alter rforce = 1
-alter vforce dc = $v0s
 alter vforce ac = 1
 ac lin 1 1meg 1meg
 let ichord = -real(i(vforce))

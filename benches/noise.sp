@@ -4,11 +4,6 @@
 vinp sp vcm dc 0 ac 0.5
 vinn sn vcm dc 0
 
-* master output forcing, open during the transient
-* the correction loops follow the master's common mode, so the master is held at its lock point
-rforce xdut.mp mpf 1e15
-vforce mpf xdut.mn dc 0
-
 .control
 set num_threads=1
 save v(vq) v(xdut.mp) v(xdut.mn)

@@ -37,8 +37,8 @@ xd vfreq vfreq vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 ifreq vfreq 0 6.5u
 
 * common-mode replica and master
-xrep vcm vcm vcm vcm vfreq vcm vdd 0 kriq_ota
-xmaster vcm vcm mp mn vfreq vq vdd 0 kriq_ota
+xrep vcm vcm vcm vcm vfreq vcm vfreq vdd 0 kriq_ota
+xmaster vcm vcm mp mn vfreq vq vfreq vdd 0 kriq_ota
 
 * loop bias stand-ins
 ibc ibc 0 2u
@@ -72,8 +72,8 @@ vqs_mn qs_mn 0 0.3
 * master conductance check, own bias, VQ held at the lock value
 xd2 vfreq2 vfreq2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 ifreq2 vfreq2 0 6.5u
-xrep2 vcm2 vcm2 vcm2 vcm2 vfreq2 vcm2 vdd 0 kriq_ota
-xmaster2 vcm2 vcm2 op2 on2 vfreq2 vqhold vdd 0 kriq_ota
+xrep2 vcm2 vcm2 vcm2 vcm2 vfreq2 vcm2 vfreq2 vdd 0 kriq_ota
+xmaster2 vcm2 vcm2 op2 on2 vfreq2 vqhold vfreq2 vdd 0 kriq_ota
 vqhold vqhold 0 0.7
 vdiff vdiff 0 0
 ep2 op2 vcm2 vdiff 0 0.5

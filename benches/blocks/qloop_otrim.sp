@@ -40,11 +40,11 @@ vdmp dmp 0 0.32
 vdmn dmn 0 0.32
 
 * master with its inputs 0.5 mV either side of VCM and its outputs shorted, for its gm
-xrepg vcmg vcmg vcmg vcmg vfreq vcmg vdd 0 kriq_ota
+xrepg vcmg vcmg vcmg vcmg vfreq vcmg vfreq vdd 0 kriq_ota
 vin vin 0 0
 einp gp vcmg vin 0 0.5
 einn gn vcmg vin 0 -0.5
-xmasterg gp gn gmp gmn vfreq vqg vdd 0 kriq_ota
+xmasterg gp gn gmp gmn vfreq vqg vfreq vdd 0 kriq_ota
 vqg vqg 0 0.66
 vshort gmp gmn 0
 
@@ -58,8 +58,8 @@ ccmp ccmp 0 15f
 ccmpb ccmpb 0 10f
 
 * whole loop cell with the master, VQ at its preset (QEN low) and the code on the same pins
-xrep vcm vcm vcm vcm vfreq vcm vdd 0 kriq_ota
-xmaster vcm vcm mp mn vfreq vq vdd 0 kriq_ota
+xrep vcm vcm vcm vcm vfreq vcm vfreq vdd 0 kriq_ota
+xmaster vcm vcm mp mn vfreq vq vfreq vdd 0 kriq_ota
 vkick kick 0 0
 vqen qen 0 0
 vaz az_src 0 pwl(0 {vsup} 0.5u {vsup} 0.501u 0 1.5u 0 1.501u {vsup} 1.7u {vsup} 1.701u 0 2.7u 0 2.701u {vsup} 2.9u {vsup} 2.901u 0)
@@ -163,7 +163,8 @@ alter vb0 dc = 1.2
 op
 let step_cold_na = ((i(vdmp) - i(vdmn)) - ($dlow - $dlown))/2/63*1e9
 set step_cold = "$&step_cold_na"
-print gm_cold_us step_cold_na
+echo "gm_cold_us = $gm_cold"
+print step_cold_na
 
 option temp=85
 op
@@ -184,7 +185,8 @@ alter vb0 dc = 0
 op
 let step_hot_na = (($dhigh - $dhighn) - (i(vdmp) - i(vdmn)))/2/63*1e9
 set step_hot = "$&step_hot_na"
-print gm_hot_us step_hot_na
+echo "gm_hot_us = $gm_hot"
+print step_hot_na
 
 option temp=27
 op

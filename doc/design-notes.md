@@ -4,18 +4,20 @@ Each entry is a design failure met while building the first cut, with its cause 
 
 ## Headroom and the polarity of M7
 
-The transconductor's output common mode equals the replica's Vgs, so VCM is only 0.24 V to 0.38 V over the corners. An NMOS M7 therefore needs VQ near VCM + Vt + 0.1 V, and the question was whether the integrator can still reach it at ss_cold with the highest code. The headroom bench (`make headroom`, schematic, the real loop settled at codes 0 and 15) gave:
+The transconductor's output common mode equals the replica's Vgs, so VCM is only 0.26 V to 0.38 V over the corners. An NMOS M7 therefore needs VQ near VCM + Vt + 0.1 V, and the question was whether the integrator can still reach it at ss_cold with the highest code. The headroom bench (`make headroom` with the netlists of revision c9bdecd, kriq_core extracted and the other blocks schematic, M7 at 9u/6u, the real loop settled at codes 0 and 15) gives:
 
 | Corner | Code | VCM (V) | VQ at lock (V) | Margin to VDD - 0.1 V (V) | M3 source-drain (V) | M3 source-gate (V) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.292 | 0.607 | 0.493 | 0.908 | 0.643 |
-| tt | 15 | 0.346 | 0.719 | 0.381 | 0.854 | 0.794 |
-| ss_cold | 0 | 0.344 | 0.722 | 0.258 | 0.736 | 0.640 |
-| ss_cold | 15 | 0.383 | 0.804 | 0.176 | 0.697 | 0.750 |
-| ff_hot | 0 | 0.245 | 0.502 | 0.718 | 1.075 | 0.632 |
-| ff_hot | 15 | 0.315 | 0.646 | 0.574 | 1.005 | 0.823 |
+| tt | 0 | 0.295 | 0.593 | 0.507 | 0.905 | 0.652 |
+| tt | 15 | 0.352 | 0.722 | 0.378 | 0.848 | 0.813 |
+| ss_cold | 0 | 0.337 | 0.669 | 0.311 | 0.743 | 0.620 |
+| ss_cold | 15 | 0.375 | 0.755 | 0.225 | 0.705 | 0.725 |
+| ff_hot | 0 | 0.261 | 0.530 | 0.690 | 1.059 | 0.673 |
+| ff_hot | 15 | 0.339 | 0.706 | 0.514 | 0.981 | 0.895 |
 
-The NMOS M7 keeps at least 0.17 V below the integrator's ceiling, and VQ stays far above 0.1 V at ff_hot with code 0. A PMOS M7 would need VQ below VCM - |Vtp|, which is below ground at every corner. M7 is therefore NMOS (W/L 4u/2u). M3 keeps about 0.4 V more source-drain voltage than its overdrive at ss_cold with code 15.
+The NMOS M7 keeps at least 0.22 V below the integrator's ceiling, and VQ stays far above 0.1 V at ff_hot with code 0. A PMOS M7 would need VQ below VCM - |Vtp|, which lies between -0.09 V and +0.07 V over these rows (|Vtp| of M3 is 0.35 V at tt, 0.42 V at ss_cold and 0.27 V at ff_hot in the operating point of a copy of the acq deck at code 8, same netlists), so the integrator could not drive it. M7 is therefore NMOS (W/L 9u/6u since the HD3 change below). M3 keeps about 0.4 V more source-drain voltage than its overdrive at ss_cold with code 15.
+
+The first version of this table was measured on the schematic with M7 at 4u/2u, before the DAC cascode, the correction loops and the layout. VQ at ss_cold with code 15 is now 0.755 V against 0.804 V then, so the margin to the ceiling grew from 0.176 V to 0.225 V.
 
 ## Power over the limit at the first bias
 
