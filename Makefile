@@ -77,7 +77,7 @@ sim-gates: logic layout python-packages
 	$(SIGNOFF) sim $(CONFIG) system --corner tt -D ctrl_netlist=build/logic/kriq_ctrl.spice
 
 # Q-loop and correction-loop block benches at tt, plain ngspice decks with the kit's own
-# start-up file, two at a time (about 7 minutes, most of it the offset trim's search).
+# start-up file, two at a time (about 6 minutes, most of it the offset trim's search).
 # A deck that stops, fails a measure or misses a figure fails the target.
 blocks:
 	$(PYTHON) benches/blocks/run_blocks.py --jobs 2

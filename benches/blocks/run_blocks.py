@@ -53,6 +53,12 @@ DECKS = {
 }
 
 
+def say(text):
+    """One whole line, so that lines from decks run at once do not mix."""
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
 def check_log(text, figures, returncode=0):
     """Problems found in one deck's output; an empty list means it ran."""
     problems = []
@@ -85,7 +91,7 @@ def run_deck(name, logs, env):
     deck = HERE / f"{name}.sp"
     if not deck.is_file():
         return name, 0.0, [f"{deck} does not exist"]
-    print(f"blocks: {name} started", flush=True)
+    say(f"blocks: {name} started")
     start = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=HERE, env=env,
@@ -127,16 +133,16 @@ def main(argv=None):
             name, elapsed, problems = run.result()
             if problems:
                 failed.append(name)
-                print(f"blocks: {name} FAILED after {elapsed:.0f} s (log in {logs / (name + '.log')})")
+                say(f"blocks: {name} FAILED after {elapsed:.0f} s (log in {logs / (name + '.log')})")
                 for problem in problems[:10]:
-                    print(f"    {problem}")
+                    say(f"    {problem}")
             else:
-                print(f"blocks: {name} ran in {elapsed:.0f} s", flush=True)
+                say(f"blocks: {name} ran in {elapsed:.0f} s")
 
     if failed:
-        print(f"blocks: {len(failed)} of {len(names)} decks failed: {', '.join(sorted(failed))}")
+        say(f"blocks: {len(failed)} of {len(names)} decks failed: {', '.join(sorted(failed))}")
         return 1
-    print(f"blocks: all {len(names)} decks ran")
+    say(f"blocks: all {len(names)} decks ran")
     return 0
 
 

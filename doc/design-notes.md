@@ -270,3 +270,25 @@ The first logic power run (benches/logic_power.sp, tt, schematic) stopped with "
 ## Logic current above its budget
 
 The power plan gave the logic 5 uA at 20 MHz. The gate-level logic draws 13.1 uA while it waits after EN and 14.2 uA during the search (benches/logic_power.sp at tt with the transient cut to 4.5 us, schematic gates with 2 fF wire loads). The cause is the clock: every one of the 34 flip-flops is clocked every cycle, and the 11-bit counter and the search registers are enabled through their D inputs, not by a gated clock. The power row still holds with it (about 0.419 mW against 0.45 mW at tt). A clock gate on the counter and the code registers while they hold would bring it near the budget. The RTL is not changed in this revision.
+
+## Block benches left behind by the cells
+
+`make blocks` ran two of its five decks. qloop_lock.sp and qloop_otrim.sp still gave kriq_ota the eight nodes it had before the correction input VC, and cmfb_offset.sp gave kriq_cmfb a VFREQ node that it no longer has. ngspice stopped on "Too few parameters for subcircuit", the Makefile's loop stopped with it, and the decks after it never ran. The master and the replica in the two Q-loop decks now have VC on their VFREQ, as in kriq_core, and the extra node is gone. qloop_otrim also printed no gm at -40 C and 85 C, because it printed those vectors after the next operating point had replaced their plot. The tracking figures beside them were right.
+
+The decks now run through benches/blocks/run_blocks.py, which fails the target when ngspice stops, a measure fails, a vector is missing, or a figure that the deck must print is absent or not finite. `make test` runs it. The decks take about 6 minutes two at a time, nearly all of it qloop_otrim (353 s), and the whole of `make test` took 7.7 minutes on a fresh clone. tests/test_blocks.py also checks every instance of a project cell in the benches against the cell's own port count, so a new port shows there before any simulation.
+
+At tt (schematic, 30 mismatch samples, seed 1) cmfb_offset gives 0.372 mV sigma for N1's amplifier and 0.437 mV for OUT's, with means of 0.036 mV and -0.001 mV, as in the entry on the amplifiers' offset, so the 0.3 mV budget is still missed. qloop_otrim (tt process, schematic) now gives a step referred to the master's input of 203 uV at -40 C and 191 uV at 85 C (-6.0%), because the master's gm now falls only to 0.977 times its -40 C value, against the 0.87 times and the rise to 210 uV in the entry on the offset DAC unit. Its searches end at code 25 with +7.6 nA for +137 nA, at code 52 with -3.1 nA for -411 nA, at code 32 with +3.7 nA for -6 nA and at code 2 with +2.7 nA for +590 nA. The stand-ins in qloop_lock (6.5 uA into the VFREQ diode and an 84-finger reference diode) are older than kriq_bias and were left as they are.
+
+## Master forcing in each bench
+
+The acq, noise, trim, loop and cmfb decks each added their own master forcing (rforce and vforce), and a deck built on the analog fixture alone had none. A copy of the acq deck at tt with the forcing left open in its AC runs (kriq_core extracted, the other blocks schematic) reads a cutoff of 11.63 MHz and a gain at f0 of -1.83 dB, against 10.24 MHz and -2.92 dB with the master held at v0, so the cutoff reads 13.6% high. The correction loops hold N1 and OUT at the master's common mode, which lies 3.3 mV below VCM at tt while the master sits at ±v0, and at VCM when it sits at zero. The forcing is now part of benches/analog_fixture.spice beside rhold and vhold, open during transients, and every small-signal run closes it after its transient.
+
+The acq bench at tt gives the same figures before and after the move (gain at f0 -2.9163 dB, cutoff 10.24 MHz, VQ 0.65981 V, kriq_core extracted), and the trim bench at tt still picks code 7 at 9.870 MHz with 10.24 MHz at code 8. The loop bench read the passive common-mode loop gain with the forcing still open and now closes it first, which moves that gain from 0.4148 to 0.4149 at tt and leaves every other figure of the bench unchanged. tests/test_fixture.py checks that every deck built on the fixture holds the forcing exactly once and closes it before its first small-signal run.
+
+## Make targets that did not build what they read
+
+On a fresh clone `make sim` stopped after 4 s with "there is no file build/gds/kriq_core.gds", because sim, signoff, dac-curve, headroom and sim-gates did not depend on the layout, and dac-curve and headroom not on the logic either. Every target that runs signoff now depends on the logic, the layout and the Python packages. Each target was started on a fresh clone of the branch, from an empty build folder, until its simulator or tool was running.
+
+## Transconductor comments from the first cut
+
+The comments in kriq_ota still gave the first cut's sizing. Operating points read from copies of the acq deck (kriq_core extracted, the other blocks schematic, code 8, loop settled and held) give the input pair a gm/Id of 13.4 at tt, 20.1 at ss_cold and 9.8 at ff_hot, with an overdrive (Vgs less Vth) of 114 mV, 64 mV and 170 mV, so "gm/Id near 13" held at tt alone. Each side of S1 carries 15.5 uA at tt, 8.6 uA at ss_cold and 23.4 uA at ff_hot, with gm1 of 208 uS, 173 uS and 228 uS. g5/gm1 is 0.67 at tt, 0.63 at ss_cold and 0.69 at ff_hot rather than the width ratio of 0.73, because M5's 4.4 um fingers have a threshold 7 mV above that of M1's 6 um fingers and N1 sits 3.3 mV below VCM. One hundred pairs of the input device, each diode-connected at 15.5 uA (tt with mismatch, seed 1), give 1.01 mV sigma of pair offset rather than the 0.8 mV that the comment gave. The comments now carry these figures, and the netlist is unchanged.
