@@ -30,7 +30,7 @@ sim: logic layout python-packages
 # Own tests: measurement code, netlist generator, trim search, logic counts and the block benches
 test: logic test-python ctrl-counts blocks
 
-test-python: python-packages
+test-python: logic python-packages
 	$(PYTHON) -m pytest -v tests
 
 # Drawn core, from the layout script
