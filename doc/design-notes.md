@@ -287,7 +287,7 @@ The acq bench at tt gives the same figures before and after the move (gain at f0
 
 ## Make targets that did not build what they read
 
-On a fresh clone `make sim` stopped after 4 s with "there is no file build/gds/kriq_core.gds", because sim, signoff, dac-curve, headroom and sim-gates did not depend on the layout, and dac-curve and headroom not on the logic either. Every target that runs signoff now depends on the logic, the layout and the Python packages. Each target was started on a fresh clone of the branch, from an empty build folder, until its simulator or tool was running.
+On a fresh clone `make sim` stopped after 4 s with "there is no file build/gds/kriq_core.gds", because sim, signoff, dac-curve, headroom and sim-gates did not depend on the layout, and dac-curve and headroom not on the logic either. Every target that runs signoff now depends on the logic, the layout and the Python packages, and test-python depends on the logic, because the tests of the Q-over-mismatch command read its Icarus build. Each target was started on a fresh clone of the branch, from an empty build folder, until its simulator or tool was running.
 
 ## Transconductor comments from the first cut
 
