@@ -124,3 +124,13 @@ logic-power: logic
 	cd benches && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
 		ngspice -b logic_power.sp > ../build/logic_power/logic_power.log 2>&1; \
 		status=$$?; grep '^logic_power:' ../build/logic_power/logic_power.log; exit $$status
+
+# Step settling against time after EN, the steps bench at tt, ss_cold and ff_hot one after
+# another, outside CI (about 40 minutes); writes doc/steps.md and doc/step_tt.png
+STEP_RUNS := build/records/steps
+
+.PHONY: steps
+steps: logic layout python-packages
+	$(PYTHON) benches/records/steps_record.py run $(STEP_RUNS)
+	$(PYTHON) benches/records/steps_record.py write $(STEP_RUNS) doc/steps.md
+	$(PYTHON) doc/plots/plot_step.py $(STEP_RUNS)/tt/spec/steps/tt doc/step_tt.png
