@@ -128,8 +128,10 @@ def record_text(runs, stamp):
         "| READY (us after EN) | "
         + " | ".join(f"{runs[corner][1]['ready_us'] - T_EN_US:.2f}" for corner in corners) + " |",
         "",
-        "Each step's settling time in ns, with the output common mode less VCM over the microsecond before "
-        "the step in mV:",
+        "Each figure is known to within the 4 us between steps. Until then the output common mode is still "
+        "moving back from start-up, and a step taken while it moves settles in microseconds or not within its "
+        "interval. The table below gives each step's settling time, with the output common mode less VCM over "
+        "the microsecond before the step:",
         "",
         "| Step (us after EN) | Direction | " + " | ".join(f"{corner} (ns) | {corner} CM (mV)"
                                                         for corner in corners) + " |",

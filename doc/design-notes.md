@@ -268,3 +268,19 @@ The first logic power run (benches/logic_power.sp, tt, schematic) stopped with "
 ## Logic current above its budget
 
 The power plan gave the logic 5 uA at 20 MHz. The gate-level logic draws 13.1 uA while it waits after EN and 14.2 uA during the search (benches/logic_power.sp at tt with the transient cut to 4.5 us, schematic gates with 2 fF wire loads). The cause is the clock: every one of the 34 flip-flops is clocked every cycle, and the 11-bit counter and the search registers are enabled through their D inputs, not by a gated clock. The power row still holds with it (about 0.419 mW against 0.45 mW at tt). A clock gate on the counter and the code registers while they hold would bring it near the budget. The RTL is not changed in this revision.
+
+## The correction loops wind up on an overload
+
+The overload bench (benches/overload.sp, kriq_core extracted and the other blocks schematic, revision abd426a) drives 600 mV peak differential at 1 MHz from 24 us to 27 us and then the 100 mV tone in phase. The overload_recovery row reads 4.83 us at tt, 15.63 us at ss_cold and 3.08 us at ff_hot against 2 us. The common mode sets the figure at every corner, since HD3 alone is back to -40 dBc after 4.50 us, 12.85 us and 0.65 us. Over the overload and its recovery, the 1 us window means of OUT's common mode run from -120 mV to +83 mV about VCM at ss_cold and from -82 mV to +63 mV at tt.
+
+Copies of the deck with VCN1 and VCOUT saved show the amplifiers driven to their rails. At ss_cold VCN1 falls from 0.44 V to 0.012 V and VCOUT from 0.45 V to -0.11 V, below VSS through the Miller capacitor, and both come back within 5 mV of their final values only 16 us after the overload ends (8 us at tt). The cause is the one of the wind-up during start-up: the square-law input pairs move the common mode of N1 and OUT by tens of millivolts at this swing, and each loop integrates it with nothing to limit its output. The row is open until the loops limit their own wind-up or return from the rails faster.
+
+The overload starts at 24 us because the correction loops recover from start-up only by about 22 us at ss_cold (OUT's common mode is within 0.2 mV of its settled value from 23 us in the same run). It can move earlier once they recover faster.
+
+## HD3 read while the correction loops follow the tone
+
+The hd3 bench starts its tone at 26 us and reads HD3 from 28 us to 30 us, but the correction loops take about 12 us to reach their new operating point with the tone on, because the tone itself moves the common mode of N1 and OUT. A copy of the hd3 deck run to 80 us at ss_cold (revision abd426a, kriq_core extracted) gives -64.9 dBc from 28 us to 30 us, as the bench does, and -50.2 dBc from 35 us, -49.5 dBc from 40 us and -49.4 dBc from 45 us to 80 us. VCN1 moves from 0.441 V to 0.401 V meanwhile, and the output common mode from -7.2 mV to -3.8 mV about VCM, so the bench's out_cm_signal_mv is read before it settles as well. Settled, HD3 at ss_cold misses the -50 dBc stretch row by 0.6 dB. The last windows of the overload bench, 22 us after the overload, give -54.9 dBc at tt and -65.8 dBc at ff_hot against the hd3 bench's -57.2 dBc and -66.8 dBc. The hd3 bench's window must follow the loops' settling with the tone on.
+
+## Steps settle slowly until the correction loops recover
+
+A 20 mV step settles to 0.1% in 157 ns at tt, 154 ns at ss_cold and 140 ns at ff_hot once the correction loops have recovered from start-up, but in microseconds, or not within 4 us, while the output common mode is still moving. The steps bench (Step settling after enable) gives the time after EN from which every step settles within 10% of the late steps' time: 24 us at tt, 36 us at ss_cold and 20 us at ff_hot, all well before READY at 84.5 us. A faster return of the loops from start-up moves these figures with the overload row.
