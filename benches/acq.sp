@@ -9,6 +9,8 @@ vinn sn cmy dc 0 ac -0.5
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 save v(vq) v(outp) v(outn) v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(vcm) v(xdut.mp) v(xdut.mn)
 tran 2n 20u
 let vc1q = v(xdut.mp)-v(xdut.mn)

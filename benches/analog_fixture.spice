@@ -31,8 +31,10 @@ vkick kick_src 0 pulse(0 {vdd} 1.7u 1n 1n 400n 1)
 rkick kick_src kick 100
 
 * Q loop released with the kick, no offset search
-* its dc value is what an AC run after the transient sees
-vqen qen_src 0 dc {vdd} pwl(0 0 1.7u 0 1.701u {vdd})
+vqen qen_a 0 dc 0 pwl(0 0 1.7u 0 1.701u {vdd})
+* QEN also carries PD_N's series source, so a small-signal run's operating point, and the transient
+* one that ngspice falls back on when it does not converge, have the loop released
+eqen_ac qen_src qen_a pd_n_src pd_n_a 1
 rqen qen_src qen 1k
 vaz az_src 0 dc 0
 raz az_src az 1k

@@ -199,6 +199,8 @@ vinn sn cmx dc 0
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 save v(xdut.mp) v(xdut.mn) v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(outp) v(outn) v(vcm)
 tran 2n {T_END}
 let mcm = (v(xdut.mp)+v(xdut.mn))/2
@@ -258,6 +260,8 @@ vinn sn cmy dc 0 ac -0.5
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 set wr_singlescale
 set wr_vecnames
 {SETTLE}

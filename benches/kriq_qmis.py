@@ -99,6 +99,8 @@ def deck(header, netlist, control):
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 {control}
 .endc
 .end

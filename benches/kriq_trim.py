@@ -99,6 +99,8 @@ vinn sn vcm dc 0 ac -0.5
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 save v(vq) v(xdut.mp) v(xdut.mn)
 {SETTLE}
 meas tran vq_lock avg v(vq) {LOCK_WINDOW}
@@ -291,6 +293,8 @@ vhcout vhcout 0 dc 0
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 save v(vq) v(xdut.mp) v(xdut.mn) v(xdut.xfilter.vcn1) v(xdut.xfilter.vcout)
 {SETTLE}
 meas tran vq_lock avg v(vq) {LOCK_WINDOW}

@@ -6,6 +6,8 @@ vinn sn vcm dc 0
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 save v(vq) v(xdut.mp) v(xdut.mn)
 tran 2n 16u
 

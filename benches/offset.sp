@@ -7,6 +7,8 @@ vinn sn vcm pwl(0 0 14u 0 14.01u -5m)
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 save v(outp) v(outn) v(vq)
 tran 5n 17u
 

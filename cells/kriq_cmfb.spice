@@ -42,9 +42,11 @@ xrz1 Z1 VCN1 VSS rppd w=0.5u l=59u b=9
 xvc1_off VCN1 PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
 * OUT error amplifier
-* the same stages at a third of the current: OUT's loop runs at about a quarter of N1's
-* bandwidth, because the two nodes drive each other through S2 and S4
-xt2 T2 PB VDD VDD sg13_lv_pmos w=2u l=4u ng=2
+* the same stages at a sixth of the current: OUT's loop runs at about an eighth of N1's bandwidth,
+* because the two nodes drive each other through S2 and S4, and a faster OUT loop integrates the
+* bump that N1's recovery puts on OUT and overshoots a common-mode step. The preset, not this
+* loop's slew, brings VCOUT to its working point at start-up.
+xt2 T2 PB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 xb1 D2 SM T2 T2 sg13_lv_pmos w=32u l=4u ng=4
 xb2 E2 G2 T2 T2 sg13_lv_pmos w=32u l=4u ng=4
 * the same input switch
@@ -53,7 +55,7 @@ xg2m G2 PRE SM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xb3 D2 D2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
 xb4 E2 D2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
 xb5 VCOUT E2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
-xb6 VCOUT PB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+xb6 VCOUT PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
 xcc2 E2 Z2 cap_cmim w=47u l=47u
 xrz2 Z2 VCOUT VSS rppd w=0.5u l=59u b=9
 xvc2_off VCOUT PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
@@ -64,16 +66,20 @@ xvc2_off VCOUT PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 * each Miller capacitor holds the working stage voltages. At release its tail opens, both mirror
 * sides lose the same current and the Miller stage keeps its state.
 * 0.96 uA, a preset slew of 0.3 V/us from VDD
-xtp1 TP1 PB TPS1 VDD sg13_lv_pmos w=4u l=4u ng=4
-xtps1 TPS1 PREN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xtp1 TPS1 PB VDD VDD sg13_lv_pmos w=4u l=4u ng=4
+xtps1 TP1 PREN TPS1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* TP1 is pulled to VSS while the loop runs, so the idle pair is off with every node defined;
+* its wells sit on VDD for that reason
+xtpo1 TP1 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output on the diode side, so the follower feeds back negatively through the second stage
-xp1 D1 VCN1 TP1 TP1 sg13_lv_pmos w=8u l=4u ng=2
-xp2 E1 VFREQ TP1 TP1 sg13_lv_pmos w=8u l=4u ng=2
+xp1 D1 VCN1 TP1 VDD sg13_lv_pmos w=8u l=4u ng=2
+xp2 E1 VFREQ TP1 VDD sg13_lv_pmos w=8u l=4u ng=2
 * the same for the OUT amplifier
-xtp2 TP2 PB TPS2 VDD sg13_lv_pmos w=4u l=4u ng=4
-xtps2 TPS2 PREN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xq1 D2 VCOUT TP2 TP2 sg13_lv_pmos w=8u l=4u ng=2
-xq2 E2 VFREQ TP2 TP2 sg13_lv_pmos w=8u l=4u ng=2
+xtp2 TPS2 PB VDD VDD sg13_lv_pmos w=4u l=4u ng=4
+xtps2 TP2 PREN TPS2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xtpo2 TP2 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xq1 D2 VCOUT TP2 VDD sg13_lv_pmos w=8u l=4u ng=2
+xq2 E2 VFREQ TP2 VDD sg13_lv_pmos w=8u l=4u ng=2
 
 * latched-master detector
 * Either device conducts once |v0| exceeds about one threshold, which it does only while the master

@@ -141,6 +141,8 @@ xslave ip in sp sn vfreq vqs vcs vdd 0 kriq_ota
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 op
 let iq_bias = -i(viq)
 echo "vfreq = $&v(vfreq)"
@@ -217,6 +219,8 @@ xgb in ip cmpb ibgb vqs vdd 0 kriq_gmq
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 dc vid -3m 3m 10u
 let half = @vdd[dc]/2
 set halfv = $&half
@@ -251,6 +255,8 @@ vout out 0 dc {VQ_BIAS}
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 op
 let iq_bias = -i(viq)
 echo "iq_a = $&iq_bias"
@@ -288,6 +294,8 @@ xcmfb n1p n1n op on mp mn iref pd_n vcn1 vcout vdd 0 kriq_cmfb
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 op
 let g_n1 = (i(vn1p) - i(vn1n))/2/{2 * SMALL_V}
 let g_out = (i(vop) - i(von))/2/{2 * SMALL_V}
@@ -336,6 +344,8 @@ vm xdut.mp xdut.mn dc 0 ac 0
 
 .control
 set num_threads=1
+* a failed operating point falls back on a transient one; 100 us lets the correction loops settle in it
+optran 1 1 1 100n 100u 0
 let vsupply = @vdd[dc]
 set vsup = $&vsupply
 alter vpd_n_ac dc = $vsup
