@@ -15,12 +15,12 @@ from kriq_measure import MeasureError, mean, read_wrdata  # noqa: E402
 from kriq_trim import BenchError, fixture_text, header_at, need_env, run_deck  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
-# The correction loops recover from start-up by about 22 us (OUT is still
-# 3.7 mV off the master at 15 us at ss_cold), so the step comes at 26 us.
-T_STEP = 26e-6
-T_END = 40e-6
-BEFORE = (25e-6, 26e-6)
-FINAL = (38e-6, 40e-6)
+# The slow OUT loop is still within a millivolt of its start-up recovery at
+# 26 us (tt, ff_hot), so the step comes at 36 us on a settled baseline.
+T_STEP = 36e-6
+T_END = 50e-6
+BEFORE = (35e-6, 36e-6)
+FINAL = (48e-6, 50e-6)
 LOOPS = ("n1", "out")
 
 

@@ -42,11 +42,11 @@ xrz1 Z1 VCN1 VSS rppd w=0.5u l=59u b=9
 xvc1_off VCN1 PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
 * OUT error amplifier
-* the same stages at a sixth of the current: OUT's loop runs at about an eighth of N1's bandwidth,
-* because the two nodes drive each other through S2 and S4, and a faster OUT loop integrates the
-* bump that N1's recovery puts on OUT and overshoots a common-mode step. The preset, not this
-* loop's slew, brings VCOUT to its working point at start-up.
-xt2 T2 PB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+* the same stages at a twelfth of the current: OUT's loop runs at about a fifteenth of N1's
+* bandwidth, because the two nodes drive each other through S2 and S4, and a faster OUT loop
+* integrates the bump that N1's recovery puts on OUT and overshoots a common-mode step. The preset,
+* not this loop's slew, brings VCOUT to its working point at start-up.
+xt2 T2 PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
 xb1 D2 SM T2 T2 sg13_lv_pmos w=32u l=4u ng=4
 xb2 E2 G2 T2 T2 sg13_lv_pmos w=32u l=4u ng=4
 * the same input switch
