@@ -5,7 +5,7 @@
 * The core is judged alone, so the bench holds N1 and OUT at the master's
 * common mode by servos at the operating point. The real kriq_cmfb is judged
 * with the whole macro. The sense pairs are the cell's own.
-.subckt kriq_cmfb N1P N1N OUTP OUTN MP MN IREF PD_N VCN1 VCOUT VDD VSS
+.subckt kriq_cmfb N1P N1N OUTP OUTN MP MN IREF PD_N QEN VFREQ VCN1 VCOUT VDD VSS
 xrs_n1p N1P SN1 VSS rppd w=0.5u l=118u b=19
 xrs_n1n N1N SN1 VSS rppd w=0.5u l=118u b=19
 xrs_outp OUTP SOUT VSS rppd w=0.5u l=118u b=19
@@ -32,7 +32,7 @@ rinn sn inn 500
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-xdut inp inn outp outn mp mn vcm vfreq vq iref pd_n vdd 0 kriq_filter
+xdut inp inn outp outn mp mn vcm vfreq vq iref pd_n pd_n vdd 0 kriq_filter
 riref iref 0 1meg
 
 * master forced to v0, the loop's amplitude at lock

@@ -19,7 +19,7 @@ xstart KICK PD_N QEN AZ MP MN VQ VQC VDD VSS kriq_qstart
 xodac OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 QEN MP MN IREF VDD VSS kriq_odac
 
 * integrator
-* about 34 kohm; with the master's conductance at lock the loop Q is 0.33 at tt and below 1/2 at
+* about 34 kohm; with the master's conductance at lock the loop bench gives a loop Q of 0.33 at tt and below 1/2 at
 * every corner. R2 also lets VQ follow N1's 2 MHz common-mode ripple through the M7 gates, which
 * HD3 relies on, so keep it when the loop is retuned
 xr2 VQ VQC VSS rppd w=1u l=26u b=4

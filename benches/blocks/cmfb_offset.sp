@@ -15,6 +15,8 @@ vdd vdd 0 {vsup}
 vpd pd_n 0 {vsup}
 vref ref 0 0.33
 vin in 0 0.33
+* QEN high and the master at zero hold the amplifiers running; VFREQ only reaches the idle preset pairs
+vfreq vfreq 0 0.45
 
 * reference diode as in kriq_bias, 10 uA on 84 fingers
 iref vdd iref 10u
@@ -24,36 +26,36 @@ xref iref iref 0 0 sg13_lv_nmos w=84u l=2u ng=84
 * master on the reference, so each copy gives both amplifiers' offsets. The outputs
 * load the three slaves' correction fingers (or S4's) as in the filter.
 
-xa1 in in in in ref ref iref pd_n vcn1_1 vcout_1 vdd 0 kriq_cmfb
-xa2 in in in in ref ref iref pd_n vcn1_2 vcout_2 vdd 0 kriq_cmfb
-xa3 in in in in ref ref iref pd_n vcn1_3 vcout_3 vdd 0 kriq_cmfb
-xa4 in in in in ref ref iref pd_n vcn1_4 vcout_4 vdd 0 kriq_cmfb
-xa5 in in in in ref ref iref pd_n vcn1_5 vcout_5 vdd 0 kriq_cmfb
-xa6 in in in in ref ref iref pd_n vcn1_6 vcout_6 vdd 0 kriq_cmfb
-xa7 in in in in ref ref iref pd_n vcn1_7 vcout_7 vdd 0 kriq_cmfb
-xa8 in in in in ref ref iref pd_n vcn1_8 vcout_8 vdd 0 kriq_cmfb
-xa9 in in in in ref ref iref pd_n vcn1_9 vcout_9 vdd 0 kriq_cmfb
-xa10 in in in in ref ref iref pd_n vcn1_10 vcout_10 vdd 0 kriq_cmfb
-xa11 in in in in ref ref iref pd_n vcn1_11 vcout_11 vdd 0 kriq_cmfb
-xa12 in in in in ref ref iref pd_n vcn1_12 vcout_12 vdd 0 kriq_cmfb
-xa13 in in in in ref ref iref pd_n vcn1_13 vcout_13 vdd 0 kriq_cmfb
-xa14 in in in in ref ref iref pd_n vcn1_14 vcout_14 vdd 0 kriq_cmfb
-xa15 in in in in ref ref iref pd_n vcn1_15 vcout_15 vdd 0 kriq_cmfb
-xa16 in in in in ref ref iref pd_n vcn1_16 vcout_16 vdd 0 kriq_cmfb
-xa17 in in in in ref ref iref pd_n vcn1_17 vcout_17 vdd 0 kriq_cmfb
-xa18 in in in in ref ref iref pd_n vcn1_18 vcout_18 vdd 0 kriq_cmfb
-xa19 in in in in ref ref iref pd_n vcn1_19 vcout_19 vdd 0 kriq_cmfb
-xa20 in in in in ref ref iref pd_n vcn1_20 vcout_20 vdd 0 kriq_cmfb
-xa21 in in in in ref ref iref pd_n vcn1_21 vcout_21 vdd 0 kriq_cmfb
-xa22 in in in in ref ref iref pd_n vcn1_22 vcout_22 vdd 0 kriq_cmfb
-xa23 in in in in ref ref iref pd_n vcn1_23 vcout_23 vdd 0 kriq_cmfb
-xa24 in in in in ref ref iref pd_n vcn1_24 vcout_24 vdd 0 kriq_cmfb
-xa25 in in in in ref ref iref pd_n vcn1_25 vcout_25 vdd 0 kriq_cmfb
-xa26 in in in in ref ref iref pd_n vcn1_26 vcout_26 vdd 0 kriq_cmfb
-xa27 in in in in ref ref iref pd_n vcn1_27 vcout_27 vdd 0 kriq_cmfb
-xa28 in in in in ref ref iref pd_n vcn1_28 vcout_28 vdd 0 kriq_cmfb
-xa29 in in in in ref ref iref pd_n vcn1_29 vcout_29 vdd 0 kriq_cmfb
-xa30 in in in in ref ref iref pd_n vcn1_30 vcout_30 vdd 0 kriq_cmfb
+xa1 in in in in ref ref iref pd_n pd_n vfreq vcn1_1 vcout_1 vdd 0 kriq_cmfb
+xa2 in in in in ref ref iref pd_n pd_n vfreq vcn1_2 vcout_2 vdd 0 kriq_cmfb
+xa3 in in in in ref ref iref pd_n pd_n vfreq vcn1_3 vcout_3 vdd 0 kriq_cmfb
+xa4 in in in in ref ref iref pd_n pd_n vfreq vcn1_4 vcout_4 vdd 0 kriq_cmfb
+xa5 in in in in ref ref iref pd_n pd_n vfreq vcn1_5 vcout_5 vdd 0 kriq_cmfb
+xa6 in in in in ref ref iref pd_n pd_n vfreq vcn1_6 vcout_6 vdd 0 kriq_cmfb
+xa7 in in in in ref ref iref pd_n pd_n vfreq vcn1_7 vcout_7 vdd 0 kriq_cmfb
+xa8 in in in in ref ref iref pd_n pd_n vfreq vcn1_8 vcout_8 vdd 0 kriq_cmfb
+xa9 in in in in ref ref iref pd_n pd_n vfreq vcn1_9 vcout_9 vdd 0 kriq_cmfb
+xa10 in in in in ref ref iref pd_n pd_n vfreq vcn1_10 vcout_10 vdd 0 kriq_cmfb
+xa11 in in in in ref ref iref pd_n pd_n vfreq vcn1_11 vcout_11 vdd 0 kriq_cmfb
+xa12 in in in in ref ref iref pd_n pd_n vfreq vcn1_12 vcout_12 vdd 0 kriq_cmfb
+xa13 in in in in ref ref iref pd_n pd_n vfreq vcn1_13 vcout_13 vdd 0 kriq_cmfb
+xa14 in in in in ref ref iref pd_n pd_n vfreq vcn1_14 vcout_14 vdd 0 kriq_cmfb
+xa15 in in in in ref ref iref pd_n pd_n vfreq vcn1_15 vcout_15 vdd 0 kriq_cmfb
+xa16 in in in in ref ref iref pd_n pd_n vfreq vcn1_16 vcout_16 vdd 0 kriq_cmfb
+xa17 in in in in ref ref iref pd_n pd_n vfreq vcn1_17 vcout_17 vdd 0 kriq_cmfb
+xa18 in in in in ref ref iref pd_n pd_n vfreq vcn1_18 vcout_18 vdd 0 kriq_cmfb
+xa19 in in in in ref ref iref pd_n pd_n vfreq vcn1_19 vcout_19 vdd 0 kriq_cmfb
+xa20 in in in in ref ref iref pd_n pd_n vfreq vcn1_20 vcout_20 vdd 0 kriq_cmfb
+xa21 in in in in ref ref iref pd_n pd_n vfreq vcn1_21 vcout_21 vdd 0 kriq_cmfb
+xa22 in in in in ref ref iref pd_n pd_n vfreq vcn1_22 vcout_22 vdd 0 kriq_cmfb
+xa23 in in in in ref ref iref pd_n pd_n vfreq vcn1_23 vcout_23 vdd 0 kriq_cmfb
+xa24 in in in in ref ref iref pd_n pd_n vfreq vcn1_24 vcout_24 vdd 0 kriq_cmfb
+xa25 in in in in ref ref iref pd_n pd_n vfreq vcn1_25 vcout_25 vdd 0 kriq_cmfb
+xa26 in in in in ref ref iref pd_n pd_n vfreq vcn1_26 vcout_26 vdd 0 kriq_cmfb
+xa27 in in in in ref ref iref pd_n pd_n vfreq vcn1_27 vcout_27 vdd 0 kriq_cmfb
+xa28 in in in in ref ref iref pd_n pd_n vfreq vcn1_28 vcout_28 vdd 0 kriq_cmfb
+xa29 in in in in ref ref iref pd_n pd_n vfreq vcn1_29 vcout_29 vdd 0 kriq_cmfb
+xa30 in in in in ref ref iref pd_n pd_n vfreq vcn1_30 vcout_30 vdd 0 kriq_cmfb
 
 * correction-finger gates on each output
 xl1a vdd vcn1_1 vdd vdd sg13_lv_pmos w=12u l=2u ng=6

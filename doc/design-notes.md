@@ -308,3 +308,33 @@ The hd3 bench starts its tone at 26 us and reads HD3 from 28 us to 30 us, but th
 ## Steps settle slowly until the correction loops recover
 
 A 20 mV step settles to 0.1% in 157 ns at tt, 154 ns at ss_cold and 140 ns at ff_hot once the correction loops have recovered from start-up, but in microseconds, or not within 4 us, while the output common mode is still moving. The steps bench (Step settling after enable) gives the time after EN from which every step settles within 10% of the late steps' time: 24 us at tt, 36 us at ss_cold and 20 us at ff_hot, all well before READY at 84.5 us. A faster return of the loops from start-up moves these figures with the overload row.
+
+## Correction loops held at a preset until the master unlatches
+
+This is the fourth attempt at the common-mode step row, after the first loops, a slower OUT loop with a timed preset, and a faster N1 loop. Copies of the analog fixture with the kick moved to 15.5 us, where the logic puts it at a 10 MHz clock (kriq_core extracted, the other blocks schematic, revision c9bdecd), showed why the earlier preset failed. The filter oscillates from power-up until VQ nears lock, and VCN1 and VCOUT sit 0.4 V to 0.5 V below VFREQ through the whole offset search and the lock, because both loops integrate the oscillation's common-mode excursions. At ss_cold the loops then pulled the slaves' common mode so far that the filter oscillated again from 27 us to 32 us, and VCOUT had not recovered at 36 us.
+
+kriq_cmfb now has a preset, held while PREN is low. PREN is QEN and LN, where LN comes from a latched-master detector: two 0.5u/2u NMOS cross-coupled on MP and MN conduct once |v0| passes about one threshold, which it does only while the master is latched, from the kick until VQ nears lock, and a 30 nA pull-up into 0.29 pF delays the release by about 3 us, until the filter's own oscillation has died away. During the preset a second PMOS pair on each amplifier's mirror compares the amplifier's output with VFREQ, and the main pair's inputs are tied to the master's sense, so VCN1 and VCOUT follow VFREQ, near their working point (30 mV to 45 mV above VFREQ), and each Miller capacitor holds the stage voltages of normal operation. At the release only the preset pair's tail opens, both mirror sides lose the same current, and the Miller stage keeps its state. A first version that opened the main tails instead kicked VCN1 by -270 mV at the release, because PB and the pair's common source had to recharge.
+
+With the preset in place the OUT loop no longer needs its own slew at start-up, so it runs at a twelfth of the N1 loop's current (0.12 uA tail): its unity gain is 30 kHz at ff_hot against the N1 loop's 315 kHz. With OUT at a sixth of N1's current the step overshot 8.8% at tt and 11.5% at ff_hot (cmfb bench, revision 09c962d). At a twelfth the OUT loop takes about 20 us after the release to settle within 0.5 mV at tt, so the cmfb bench now steps the common mode at 36 us. The row's figures at the three corners are in the CI run named in the README.
+
+## Overload freeze, three attempts
+
+The overload row needs the correction loops to stop integrating while a large input moves the common mode of N1 and OUT. Three detectors were tried on copies of the overload bench's sources on the analog fixture (600 mV peak from 24 us to 29 us, then 100 mV; kriq_core extracted, the other blocks schematic), with the loops frozen by tying the main pair's inputs to the master's sense:
+
+| Attempt | tt | ss_cold | ff_hot | Why it failed |
+|---|---|---|---|---|
+| 1. Two NMOS cross-coupled on OUTP and OUTN | frozen, clean | not tripped, VCN1 to -0.4 V | frozen, clean | At ss_cold the output only reaches 0.45 V while its common mode collapses by 300 mV. The trip level at 60 nA runs from 0.32 V (ss_cold) to 0.11 V (ff_hot), so a 100 mV tone nearly trips it at ff_hot. |
+| 2. A weak-inversion pair on each node's sense against the master's, each side compared with 11/16 of its tail (about 25 mV of error) | clean | clean | clean (with attempt 1 kept for ff_hot) | The operating point of every small-signal run failed to converge, because a frozen loop and its own error made a second solution, and ngspice fell back on a transient one. |
+| 3. As 2, with each detector output coupled through 0.15 pF | clean | VCN1 to -0.3 V before the freeze | clean | The coupling capacitor slows the detector by about 1 us, and the loops wind up first. |
+
+Attempt 2 recovered within about 1.5 us of the overload at every corner in those runs. It is taken out because an AC run with a wrong operating point gives a wrong Q without an error, and the row stays in signoff/pending with the overload bench's figures. A freeze that keeps the operating point unique needs a detector whose DC state does not depend on the loops, or a loop that limits its own output to a window around its working point.
+
+## Operating points that fall back on a transient
+
+After the preset logic went in, the operating point of the acq bench's AC runs at ss_cold no longer converged by Newton, gmin or source stepping, and ngspice fell back on a 10 us transient from the sources' values at time zero. QEN is zero there in the fixture, so the fallback solved the circuit with the preset held and gave a gain at f0 of -2.71 dB (-1.63 dB with the earlier overload detectors), against -3.37 dB. The fixture's QEN now carries PD_N's series source, as PD_N does, so a small-signal run has the loop released in both, and every small-signal deck sets the fallback to 100 us (`optran 1 1 1 100n 100u 0`), because the slow OUT loop was still 6 mV off after 10 us and within 1 uV after 100 us (copies of the acq deck's operating point at ss_cold). The acq bench at ss_cold then gives -3.366 dB, as at revision c9bdecd.
+
+## Comments corrected from runs
+
+kriq_filter gave -14 uS a slave at lock and the design notes -4.7 uS. Both are figures of the slaves with the master at zero or before the correction loops. At the master's lock point the loops leave each slave near -0.5 uS (entry "Model cutoff 10% high, then 4% low"), and the comment now says that C2/C1 is set with the slaves slightly negative at lock. kriq_qloop gave a loop Q of 0.33 at tt, and the table in "Loop Q without the master's conductance at lock" gives 0.29, measured with the earlier 33.4 kohm R2. The comment now names the loop bench's own figure.
+
+HD3 meets its row with VQ following N1's 2 MHz common-mode ripple through the M7 gates and R2. With VQ held during the tone, a copy of the hd3 deck at ss_cold gives -36.3 dBc (entry "HD3 fell with the correction loops"), below the row. R2, C2q and the capacitance on VQ are therefore part of the HD3 budget.
