@@ -7,8 +7,8 @@ xcmfb N1P N1N OUTP OUTN MP MN IREF PD_N QEN VFREQ VCN1 VCOUT VDD VSS kriq_cmfb
 
 * integrating capacitors
 * C1 MIM, 0.36 pF: the five cells on N1 add more than this
-* C2/C1 is set below 2 so that Q is Butterworth at lock, where each slave is left
-* slightly negative (the master nulls its chord conductance over v0)
+* C2/C1 is set below 2 so that Q is Butterworth at lock, where each slave's small-signal
+* conductance is left near -14 uS at tt (loop bench), as the master nulls its chord conductance over v0
 xc1 N1P N1N cap_cmim w=15.5u l=15.5u
 * C2 MIM, 1.73 pF, with the ADC's 0.25 pF differential and two cells
 xc2 OUTP OUTN cap_cmim w=34u l=34u

@@ -335,6 +335,6 @@ After the preset logic went in, the operating point of the acq bench's AC runs a
 
 ## Comments corrected from runs
 
-kriq_filter gave -14 uS a slave at lock and the design notes -4.7 uS. Both are figures of the slaves with the master at zero or before the correction loops. At the master's lock point the loops leave each slave near -0.5 uS (entry "Model cutoff 10% high, then 4% low"), and the comment now says that C2/C1 is set with the slaves slightly negative at lock. kriq_qloop gave a loop Q of 0.33 at tt, and the table in "Loop Q without the master's conductance at lock" gives 0.29, measured with the earlier 33.4 kohm R2. The comment now names the loop bench's own figure.
+kriq_filter gave -14 uS a slave at lock and the design notes -4.7 uS. The loop bench at tt (revision e18b692, kriq_core extracted) gives a slave's small-signal conductance at the lock point of -13.6 uS (g_slave_small_us), so the comment holds and now names its run. The -4.7 uS of the entry "Q too high at lock" is the first cut's figure, before the C1 and C2 MIMs were resized and M7 grew to 9u/6u. kriq_qloop gave a loop Q of 0.33 at tt, and the table in "Loop Q without the master's conductance at lock" gives 0.29, measured with the earlier 33.4 kohm R2. The same loop run gives 0.33 with the drawn 34.7 kohm (loop_q_drawn 0.3285, gd 8.27 uS), so the comment holds and the table is the earlier R2's.
 
 HD3 meets its row with VQ following N1's 2 MHz common-mode ripple through the M7 gates and R2. With VQ held during the tone, a copy of the hd3 deck at ss_cold gives -36.3 dBc (entry "HD3 fell with the correction loops"), below the row. R2, C2q and the capacitance on VQ are therefore part of the HD3 budget.
