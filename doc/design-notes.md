@@ -335,6 +335,6 @@ After the preset logic went in, the operating point of the acq bench's AC runs a
 
 ## Comments corrected from runs
 
-kriq_filter gave -14 uS a slave at lock and the design notes -4.7 uS. The loop bench at tt (revision e18b692, kriq_core extracted) gives a slave's small-signal conductance at the lock point of -13.6 uS (g_slave_small_us), so the comment holds and now names its run. The -4.7 uS of the entry "Q too high at lock" is the first cut's figure, before the C1 and C2 MIMs were resized and M7 grew to 9u/6u. kriq_qloop gave a loop Q of 0.33 at tt, and the table in "Loop Q without the master's conductance at lock" gives 0.29, measured with the earlier 33.4 kohm R2. The same loop run gives 0.33 with the drawn 34.7 kohm (loop_q_drawn 0.3285, gd 8.27 uS), so the comment holds and the table is the earlier R2's.
+kriq_filter gave -14 uS a slave at lock and the design notes -4.7 uS. The loop bench at tt (revision e18b692, kriq_core extracted) gives a slave's small-signal conductance at the lock point of -13.6 uS (g_slave_small_us), so the comment holds and now names its run. The -4.7 uS of the entry "Q too high at lock" is the first cut's figure, before the C1 and C2 MIMs were resized and M7 grew to 9u/6u. kriq_qloop gave a loop Q of 0.33 at tt, and the table in "Loop Q without the master's conductance at lock" gives 0.29, measured with the earlier 33.4 kohm R2. The loop bench on the same revision gives 0.33 at tt, 0.24 at ss_cold and 0.43 at ff_hot with the drawn R2 (gd 8.27 uS, 12.68 uS and 5.52 uS; slaves at -13.6 uS, -16.3 uS and -11.5 uS), so the comment holds and the table is the earlier R2's.
 
 HD3 meets its row with VQ following N1's 2 MHz common-mode ripple through the M7 gates and R2. With VQ held during the tone, a copy of the hd3 deck at ss_cold gives -36.3 dBc (entry "HD3 fell with the correction loops"), below the row. R2, C2q and the capacitance on VQ are therefore part of the HD3 budget.
