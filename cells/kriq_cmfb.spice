@@ -54,7 +54,8 @@ xg2n G2 PREN SOUT VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xg2m G2 PRE SM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xb3 D2 D2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
 xb4 E2 D2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
-xb5 VCOUT E2 VSS VSS sg13_lv_nmos w=4u l=24u ng=1
+* twice the mirror's width at its density, for the 0.12 uA that xb6 gives, so E2 rests at D2
+xb5 VCOUT E2 VSS VSS sg13_lv_nmos w=8u l=24u ng=2
 xb6 VCOUT PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
 xcc2 E2 Z2 cap_cmim w=47u l=47u
 xrz2 Z2 VCOUT VSS rppd w=0.5u l=59u b=9
