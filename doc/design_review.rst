@@ -4,7 +4,8 @@ KRIQ design review
 The plan was reviewed before design work by reading it against the specification, working
 concrete cases through it. A second reading of the plan added cases R2-1 to R2-3. The first cut
 was then reviewed by simulation and reading (R3-1 to R3-10), and the revised plan by reading
-(R4-1 to R4-5). Each row gives the failing case, its severity, the fix or the reason for none,
+(R4-1 to R4-5). A review of revision c9bdecd by simulation and by reading every leaf cell added
+R5-1 to R5-11, on the start-up, the correction loops, the bias and the benches. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Unless a row names another run, figures come from
 ``signoff run signoff/kriq.toml`` in the run of .ci/run on a clean clone of revision 450734e
 (2026-12-22), with kriq_core simulated from its extracted layout and the other blocks from
@@ -251,3 +252,88 @@ A row marked *not run yet* has no result so far.
        (doc/offset-trim.md, 5 seeds): Q moves by 0.249 dB at most with the code from the other end
        of the range, within the 0.3 dB aim. Three of its eight runs at -40 C locked in the polarity
        opposite to the kick, which is not understood and is listed in signoff/pending.
+   * - R5-1
+     - A 10 mV common-mode step overshot 11.1% at tt and 18.3% at ff_hot, because the correction
+       loops wound up while the filter oscillated during start-up and the OUT loop integrated the
+       bump that N1's recovery puts on OUT.
+     - serious
+     - kriq_cmfb holds VCN1 and VCOUT at VFREQ through a preset pair on each mirror from power-up
+       until the master unlatches (a latched-master detector on MP and MN, 3 us release delay),
+       and the OUT loop, no longer needed for start-up, runs at a twelfth of the N1 loop's current.
+       The fourth attempt in the design notes.
+     - cmfb bench (``signoff sim`` at each corner, revision 1510b46): overshoot 4.6% at
+       tt, 6.4% at ff_hot; phase margin 83.6 deg and 76.5 deg; Q shift 0.035 dB and 0.031 dB.
+       ss_cold and the row at every corner: CI run named in the README.
+   * - R5-2
+     - The settle row was judged at a 20 MHz clock only. At 10 MHz, the lowest clock the datasheet
+       allows, the search and the kick take twice as long and the correction loops' recovery after
+       the kick set the settling time.
+     - serious
+     - The system bench runs at 10 MHz, its windows moved 10 us later. The preset removes the
+       recovery, so VQ settles once the Q loop locks.
+     - system bench at tt (revision ea73e5e): VQ settles 20.2 us after EN with the kick at 15.4 us,
+       ripple 1.4 uV. Every corner: CI run named in the README.
+   * - R5-3
+     - A 600 mV peak overload at 1 MHz drives the correction amplifiers to their rails, and the
+       output common mode and HD3 take about 7 us to recover.
+     - serious
+     - Three freezes of the loops were tried (an output-amplitude detector, a detector on the
+       sensed common mode, the same through coupling capacitors). The second recovers within about
+       1.5 us at every corner but gave every small-signal run a second DC solution, so none is in
+       the product (design notes, "Overload freeze, three attempts"). New project row
+       overload_recovery, 2 us.
+     - overload bench (revision e18b692): 9.4 us at tt, 3.4 us at ff_hot, not recovered within 23 us
+       at ss_cold. The row is in signoff/pending.
+   * - R5-4
+     - A step in the first microseconds after lock settles slowly while the output common mode
+       still drifts, and the hd3 bench read HD3 before the loops had followed the tone.
+     - moderate
+     - The datasheet gives the time after EN from which a step settles as it does later, from the
+       steps record (``make steps``), and its step plot is taken after READY. The hd3 bench reads
+       HD3 20 us after its tone starts.
+     - doc/steps.md (``make steps``, revision named there); hd3 row in the CI run named in the README.
+   * - R5-5
+     - At -40 C three of eight runs of the held-code record relocked in the polarity opposite to the
+       kick when VQ overshot during the start-up oscillation.
+     - serious
+     - The preset of R5-1 keeps the slaves' common mode, and with it VQ's ripple, small while VQ
+       nears lock.
+     - ``offset_trim.py temperature --seeds 1,2,3,4,5`` (doc/offset-trim.md): every one of the runs
+       at -40 C, own codes and held codes, locks with v0 positive, the kick's polarity.
+   * - R5-6
+     - The Q loop's reference current i had its mirror drain on VQ, 61% high at ff_hot, and Q
+       followed the trim code.
+     - serious
+     - See the bias entry of the design notes; new project row q_code_spread.
+     - CI run named in the README.
+   * - R5-7
+     - The Gm cell's input cascode was in triode at ff_hot.
+     - moderate
+     - See the Gm cell entry of the design notes.
+     - Operating points in the design notes.
+   * - R5-8
+     - ``make sim`` on a fresh clone stopped on the missing layout.
+     - moderate
+     - Every target that runs signoff depends on the logic, the layout and the Python packages,
+       and test-python on the logic.
+     - Each target started on a fresh clone from an empty build folder (design notes, "Make
+       targets that did not build what they read").
+   * - R5-9
+     - ``make blocks`` ran two of its five decks, so the cmfb_offset figures could not be
+       reproduced.
+     - moderate
+     - Decks mended; benches/blocks/run_blocks.py fails on any error or missing figure and
+       ``make test`` runs it; tests/test_blocks.py checks every instance's port count.
+     - ``make test``; cmfb_offset at tt (30 samples) in signoff/pending.
+   * - R5-10
+     - Each AC bench added its own master forcing, and a deck on the fixture alone read the cutoff
+       13.6% high.
+     - moderate
+     - The forcing is in benches/analog_fixture.spice beside the VQ hold.
+     - tests/test_fixture.py; acq at tt identical before and after the move.
+   * - R5-11
+     - Comments and notes that the netlists contradicted (slave conductance, loop Q, the DAC step
+       at 11 to 12, the headroom table, the Gm cell's drop, the transconductor's gm/Id).
+     - minor
+     - Each corrected from a run; the design notes say that HD3 relies on VQ following N1's ripple.
+     - loop bench at three corners, headroom record, acq operating points (design notes).
