@@ -30,7 +30,7 @@ KRIQ is a second-order Butterworth lowpass with a 10 MHz cutoff, delivered as a 
 
 ## Starting the filter
 
-Set the trim code on TRIM3 to TRIM0, release RST_N and raise EN. The logic powers the analog blocks up, searches the master transconductor's 6-bit offset trim (about 150 clock cycles), kicks the tuning loop to a known polarity and releases it. READY rises 1536 clock cycles after the kick, which is about 85 us after EN with a 20 MHz clock. Until the tuning voltage VQ nears lock the filter oscillates at up to about 500 mV peak differential, so you must ignore the output until READY is high. Lowering EN powers the macro down and clears the logic at once, and the next rising edge of EN runs the whole sequence again.
+Set the trim code on TRIM3 to TRIM0, release RST_N and raise EN. The logic powers the analog blocks up, searches the master transconductor's 6-bit offset trim (about 150 clock cycles), kicks the tuning loop to a known polarity and releases it. READY rises 1536 clock cycles after the kick, which is about 85 us after EN with a 20 MHz clock. Until the tuning voltage VQ nears lock the filter oscillates at up to about 500 mV peak differential, so you must ignore the output until READY is high. The common-mode correction loops are held at a preset from power-up until the master transconductor unlatches near lock, about 3 us longer, so they do not wind up on that oscillation. With a 10 MHz clock, the slowest allowed, the kick comes about 15.4 us after EN and VQ still settles within the 30 us of the settle row (system bench, which runs at 10 MHz). Lowering EN powers the macro down and clears the logic at once, and the next rising edge of EN runs the whole sequence again.
 
 ## Results
 
@@ -178,11 +178,11 @@ READY rises 1536 clock cycles after KICK whatever the comparator does while the 
 
 ## Known limits
 
-- A 10 mV step of the input common mode overshoots at the output common mode by 11.1% at tt and 18.3% at ff_hot, against the project's 10%. Keep the driver's common mode steady while you sample.
+- A 600 mV peak differential input at 1 MHz, such as a saturated pixel column, drives the correction loops to their rails. The output common mode comes back within 5 mV of VCM, and HD3 of a following 100 mV tone to -40 dBc, 3.4 us (ff_hot) to 9.4 us (tt) after the overload ends, and more than 23 us at ss_cold (overload bench), against the project's 2 us. Allow that time after an overload before you sample.
 - The integrated output noise is 159 uV rms at tt and 184 uV rms at ff_hot, above the 150 uV stretch figure.
 - The correction amplifiers' offset (0.37 mV and 0.44 mV sigma) and the offset search's residue (2 of 30 samples outside 15 nA) are above their budgets. Their share of the Q spread is included in the mismatch row, which meets its limit.
 - With a 50 MHz clock the first decision of the offset search comes before the offset DAC has fully settled. That decision takes only the sign of the offset. A search with a large offset (-411 nA) ended one code low at 20 MHz and 50 MHz, and the cause is not found.
-- At -40 C, three of eight recorded runs locked the tuning loop in the opposite polarity to the kick, and Q in both polarities is recorded for 10 of 30 mismatch samples (at most 0.21 dB apart). The cause is not found.
+- Q in both lock polarities is recorded for 10 of 30 mismatch samples (at most 0.21 dB apart).
 - Power is judged at tt only. It grows with the fast process, the high supply and the high trim codes.
 - The model's HD3 is a bound, 13 dB to 28 dB above the transistors' (see Model).
 - The logic draws about 13.8 uA at 20 MHz, almost three times its budget, and its whole gate-level power run does not yet finish.
