@@ -67,12 +67,12 @@ Seeds 1 to 5 (`offset_trim.py temperature --seeds 1,2,3,4,5 --jobs 3`). The runs
 
 | Seed | Code at -40 C | Code at 85 C | Residue at -40 C (nA) | Residue at 85 C (nA) | Q at 85 C, own code (dB) | Q at 85 C, -40 C code (dB) | Shift (dB) | Q at -40 C, own code (dB) | Q at -40 C, 85 C code (dB) | Shift (dB) | Largest VQ drift (mV) | Smallest v0 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 33 | 33 | +7.0 | -7.1 | -2.800 | -2.800 | +0.000 | -3.095 | -3.095 | +0.000 | -0.27 | 34.6 |
-| 2 | 34 | 34 | -7.5 | -2.9 | -2.773 | -2.773 | +0.000 | -2.969 | -2.969 | +0.000 | -0.23 | 40.8 |
-| 3 | 28 | 26 | +3.3 | +9.5 | -2.853 | -3.007 | -0.154 | -3.052 | -3.301 | -0.249 | -0.35 | -36.5 |
-| 4 | 28 | 27 | +14.2 | +5.2 | -2.940 | -3.014 | -0.074 | -3.322 | -3.261 | +0.061 | -0.24 | -47.7 |
-| 5 | 48 | 51 | -20.8 | +0.7 | -2.781 | -2.587 | +0.193 | -3.040 | -3.170 | -0.130 | -0.38 | -45.9 |
+| 1 | 33 | 34 | -4.9 | +1.9 | -2.936 | -2.878 | +0.058 | -3.194 | -3.284 | -0.090 | 0.01 | 50.9 |
+| 2 | 34 | 34 | +0.8 | +1.7 | -2.745 | -2.745 | +0.000 | -2.906 | -2.906 | +0.000 | 0.01 | 48.3 |
+| 3 | 28 | 25 | +8.1 | -7.2 | -2.814 | -3.013 | -0.198 | -3.115 | -2.780 | +0.335 | 0.01 | 49.2 |
+| 4 | 28 | 27 | +15.9 | +4.3 | -2.919 | -2.983 | -0.064 | -3.297 | -3.194 | +0.103 | 0.02 | 53.2 |
+| 5 | 49 | 51 | -17.3 | -8.4 | -2.742 | -2.602 | +0.140 | -2.839 | -3.064 | -0.226 | 0.00 | 45.8 |
 
-Largest shift -0.249 dB against the 0.3 dB aim.
+Every shift but one is within the 0.3 dB aim: seed 3 at -40 C moves by +0.335 dB with the 85 C code, which leaves -55.2 nA of residue, because the offset current of some samples moves by up to three steps over the range. Every run locks with v0 positive, the polarity of the kick (smallest v0 +45.8 mV, seed 5). Before the correction loops' preset (revision c9bdecd) three runs at -40 C (seeds 3 and 4 with the 85 C code forced, and the own search of seed 5) relocked with v0 negative after VQ overshot during the start-up oscillation.
 
-Every shift is within the 0.3 dB aim. The held code leaves up to 55.6 nA of residue (seed 5, the -40 C code at 85 C), because the offset current of some samples moves by up to three steps over the range. In three runs at -40 C (seeds 3 and 4 with the 85 C code forced, and the own search of seed 5) the loop locked with v0 negative, in the polarity opposite to the kick, while every other run locked positive. The cause is not yet known, and the Q of those runs is that of the other polarity.
+This table comes from `offset_trim.py temperature --seeds 1,2,3,4,5 --jobs 4` on revision e18b692 (kriq_cmfb of that revision, the netlist of a two-sample qmis run), kriq_core extracted and every other block schematic.
