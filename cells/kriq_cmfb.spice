@@ -69,18 +69,27 @@ xvc2_off VCOUT PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 * 0.96 uA, a preset slew of 0.3 V/us from VDD
 xtp1 TPS1 PB VDD VDD sg13_lv_pmos w=4u l=4u ng=4
 xtps1 TP1 PREN TPS1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* TP1 is pulled to VSS while the loop runs, so the idle pair is off with every node defined;
-* its wells sit on VDD for that reason
+* While the loop runs the idle pair's sources and drains are pulled to VSS and its drains are cut
+* from the mirror, so it is off whatever VCN1 does; its wells sit on VDD for that reason
 xtpo1 TP1 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output on the diode side, so the follower feeds back negatively through the second stage
-xp1 D1 VCN1 TP1 VDD sg13_lv_pmos w=8u l=4u ng=2
-xp2 E1 VFREQ TP1 VDD sg13_lv_pmos w=8u l=4u ng=2
+xp1 PD1 VCN1 TP1 VDD sg13_lv_pmos w=8u l=4u ng=2
+xp2 PE1 VFREQ TP1 VDD sg13_lv_pmos w=8u l=4u ng=2
+* drain switches, near 0.35 V where an NMOS is well on, and their pull-downs
+xsd1 D1 PRE PD1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xse1 E1 PRE PE1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xkd1 PD1 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xke1 PE1 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * the same for the OUT amplifier
 xtp2 TPS2 PB VDD VDD sg13_lv_pmos w=4u l=4u ng=4
 xtps2 TP2 PREN TPS2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xtpo2 TP2 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xq1 D2 VCOUT TP2 VDD sg13_lv_pmos w=8u l=4u ng=2
-xq2 E2 VFREQ TP2 VDD sg13_lv_pmos w=8u l=4u ng=2
+xq1 PD2 VCOUT TP2 VDD sg13_lv_pmos w=8u l=4u ng=2
+xq2 PE2 VFREQ TP2 VDD sg13_lv_pmos w=8u l=4u ng=2
+xsd2 D2 PRE PD2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xse2 E2 PRE PE2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xkd2 PD2 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xke2 PE2 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * latched-master detector
 * Either device conducts once |v0| exceeds about one threshold, which it does only while the master
@@ -119,6 +128,10 @@ cw_z2 Z2 VSS 2f
 cw_g1 G1 VSS 2f
 cw_g2 G2 VSS 2f
 cw_tp1 TP1 VSS 2f
+cw_pd1 PD1 VSS 1f
+cw_pe1 PE1 VSS 1f
+cw_pd2 PD2 VSS 1f
+cw_pe2 PE2 VSS 1f
 cw_tp2 TP2 VSS 2f
 cw_tps1 TPS1 VSS 1f
 cw_tps2 TPS2 VSS 1f
