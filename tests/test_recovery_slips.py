@@ -1,35 +1,19 @@
 # Deliberate slips in the overload and step measurements must fail the known-answer tests
-import os
 import pathlib
-import shutil
-import subprocess
 import sys
 
 import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import slip_runner  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SLIPS = sorted((ROOT / "tests" / "recovery_slips").glob("*.patch"))
 
 
 def known_answer_run(tmp_path, patch=None):
-    copy = tmp_path / "copy"
-    (copy / "benches").mkdir(parents=True)
-    for name in ("kriq_recovery.py", "kriq_measure.py"):
-        shutil.copy(ROOT / "benches" / name, copy / "benches" / name)
-
-    # apply the slip to the copy only
-    if patch is not None:
-        assert shutil.which("patch"), "patch is not installed"
-        applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)],
-                                 capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
-
-    env = dict(os.environ, KRIQ_RECOVERY_UNDER_TEST=str(copy / "benches" / "kriq_recovery.py"))
-    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                             str(ROOT / "tests" / "test_recovery.py")],
-                            cwd=tmp_path, env=env, capture_output=True, text=True, timeout=600)
-    print(result.stdout.strip().splitlines()[-1] if result.stdout.strip() else result.stderr)
-    return result
+    return slip_runner.known_answer_run(tmp_path, ("kriq_recovery.py", "kriq_measure.py"),
+                                        "KRIQ_RECOVERY_UNDER_TEST", "test_recovery.py", patch)
 
 
 def test_slips_are_there():

@@ -2,7 +2,7 @@
 
 KRIQ is a hard macro for IHP SG13G2: a second-order Butterworth gm-C lowpass with a 10 MHz cutoff, used as the anti-alias filter ahead of an image sensor's column ADC. Four balanced transconductors of the Schechtman type form a two-integrator loop. Their Q is held by charged-capacitor output-conductance tuning (de Queiroz, "Automatic adjustment of the output impedance of a balanced transconductor using a charged capacitor", sections II and III), and their cutoff is set by a 4-bit production trim. The macro runs from one 1.08 V to 1.32 V supply from -40 C to 85 C.
 
-A master transconductor with zero input has C1q across its outputs. A comparator senses the polarity of C1q and enables one of two Gm cells, whose output less a reference current is integrated on R2 and C2q into VQ. VQ drives the triode device M7 of all six transconductors, so the loop holds the master's output conductance, and with it the slaves', at zero. Before the loop starts, the control logic searches a 6-bit offset trim of the master with the comparator, so that the master's own mismatch does not set the lock point. Two common-mode correction loops hold N1 and OUT at the master's common mode, so that Q does not follow the input common mode. A replica transconductor sets the common mode VCM. The control logic powers the macro up, runs the offset search, kicks C1q to a known polarity, releases the loop and raises READY once the loop has had its settling time.
+A master transconductor with zero input has C1q across its outputs. A comparator senses the polarity of C1q and enables one of two Gm cells, whose output less a reference current is integrated on R2 and C2q into VQ. VQ drives the triode device M7 of all six transconductors, so the loop holds the master's output conductance, and with it the slaves', at zero. Before the loop starts, the control logic searches a 6-bit offset trim of the master with the comparator, so that the master's own mismatch does not set the lock point. Two common-mode correction loops hold N1 and OUT at the master's common mode, so that Q does not follow the input common mode. They are held at a preset from power-up until the master unlatches near lock, so that they do not wind up while the filter oscillates during start-up. A replica transconductor sets the common mode VCM. The control logic powers the macro up, runs the offset search, kicks C1q to a known polarity, releases the loop and raises READY once the loop has had its settling time.
 
 ```
 IREF ──► kriq_bias ◄── TRIM[3:0], PD_N
@@ -84,7 +84,7 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: the whole macro at tt with its logic, from EN through the offset search, the two-tone window and the reference step. It prints the figures and writes build/plots/system_tt.png. |
-| `make test` | The tests: the measurement, trim, loop, correction-loop, mismatch, model, record and plot code, the model's known answers in Icarus, and the logic's counts and offset search at 10 MHz and 50 MHz. |
+| `make test` | The tests: the measurement, trim, loop, correction-loop, mismatch, recovery, model, record and plot code, the model's known answers in Icarus, the logic's counts and offset search at 10 MHz and 50 MHz, and the block benches of `make blocks` (about 8 minutes in all). |
 | `make layout` | Draws the core into build/gds/kriq_core.gds. |
 | `make signoff` | `signoff run signoff/kriq.toml`, every bench at every corner with the core extracted, and the planted faults (about 35 minutes on 8 cores). CI also runs signoff/kriq_core.toml. |
 | `make trim` | The trim procedure on the model at every corner and on the whole macro with the core extracted at each process corner, outside CI (about 15 minutes; record in doc/trim.md). |
@@ -95,6 +95,7 @@ You need the sign-off command `signoff`, which the project's checks run on, with
 | `make dac-curve`, `make headroom` | Records: the cutoff at all 16 codes at tt, and the transconductor's headroom at codes 0 and 15. |
 | `make blocks` | The Q-loop and correction-loop block benches at tt: comparator, Gm cell, loop lock, offset DAC and search timing, correction amplifier offset. |
 | `make offset-records` | Records of the offset trim on the whole macro, outside CI: Q in both lock polarities, a search at 50 MHz with a known offset, and the code held across temperature (about 2 hours on 3 cores; results in doc/offset-trim.md). |
+| `make steps` | Step settling against the time after EN, 20 mV steps on the whole macro from 12 us to 96 us at every corner, outside CI (about 30 minutes; record in doc/steps.md and doc/step_tt.png). |
 | `make crossings` | The shortest benches at the crossings of the ranges and at codes 0 and 15, outside CI (about 25 minutes; results in doc/crossings.md). |
 | `make sim-gates` | The system bench with the logic as its transistors, outside CI (hours a corner). |
 

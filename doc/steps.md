@@ -8,39 +8,39 @@ Each step's settling time runs from the input's midpoint crossing to the last ti
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Settles as late from (us after EN) | 23.95 | 35.95 | 19.95 |
-| Late settling time, median from 60 us (ns) | 157.4 | 153.8 | 139.5 |
+| Settles as late from (us after EN) | 23.95 | 43.95 | 23.95 |
+| Late settling time, median from 60 us (ns) | 156.0 | 187.7 | 139.6 |
 | READY (us after EN) | 84.50 | 84.50 | 84.50 |
 
 Each figure is known to within the 4 us between steps. Until then the output common mode is still moving back from start-up, and a step taken while it moves settles in microseconds or not within its interval. The table below gives each step's settling time, with the output common mode less VCM over the microsecond before the step:
 
 | Step (us after EN) | Direction | tt (ns) | tt CM (mV) | ss_cold (ns) | ss_cold CM (mV) | ff_hot (ns) | ff_hot CM (mV) |
 |---|---|---|---|---|---|---|---|
-| 11.95 | up | > 4000 | -3.63 | > 4000 | -134.28 | > 4000 | +53.70 |
-| 15.95 | down | > 4000 | +114.35 | > 4000 | +84.62 | > 4000 | +58.90 |
-| 19.95 | up | 1551 | +29.87 | > 4000 | +78.92 | 132 | -1.70 |
-| 23.95 | down | 149 | -2.65 | > 4000 | +41.12 | 140 | -3.08 |
-| 27.95 | up | 156 | -3.12 | 2161 | -7.95 | 140 | -3.02 |
-| 31.95 | down | 157 | -3.19 | 214 | -4.21 | 140 | -3.02 |
-| 35.95 | up | 157 | -3.20 | 153 | -3.88 | 140 | -3.02 |
-| 39.95 | down | 157 | -3.20 | 154 | -3.82 | 140 | -3.02 |
-| 43.95 | up | 157 | -3.20 | 154 | -3.81 | 140 | -3.02 |
-| 47.95 | down | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 51.95 | up | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 55.95 | down | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 59.95 | up | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 63.95 | down | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 67.95 | up | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 71.95 | down | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 75.95 | up | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 79.95 | down | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 83.95 | up | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 87.95 | down | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 91.95 | up | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
-| 95.95 | down | 157 | -3.20 | 154 | -3.80 | 140 | -3.02 |
+| 11.95 | up | 2153 | +0.28 | > 4000 | -39.82 | 2604 | +3.57 |
+| 15.95 | down | 1078 | -5.70 | 1119 | +10.82 | 1875 | +2.01 |
+| 19.95 | up | 180 | -4.44 | 153 | -2.78 | 361 | -0.79 |
+| 23.95 | down | 166 | -3.83 | 155 | -3.00 | 135 | -1.98 |
+| 27.95 | up | 161 | -3.52 | 154 | -3.30 | 137 | -2.50 |
+| 31.95 | down | 158 | -3.35 | 153 | -3.49 | 139 | -2.72 |
+| 35.95 | up | 157 | -3.27 | 153 | -3.60 | 139 | -2.81 |
+| 39.95 | down | 157 | -3.23 | 152 | -3.67 | 139 | -2.85 |
+| 43.95 | up | 156 | -3.20 | 183 | -3.71 | 140 | -2.87 |
+| 47.95 | down | 156 | -3.19 | 186 | -3.74 | 140 | -2.88 |
+| 51.95 | up | 156 | -3.18 | 186 | -3.76 | 140 | -2.88 |
+| 55.95 | down | 156 | -3.18 | 187 | -3.77 | 140 | -2.88 |
+| 59.95 | up | 156 | -3.18 | 187 | -3.77 | 140 | -2.88 |
+| 63.95 | down | 156 | -3.18 | 188 | -3.78 | 140 | -2.89 |
+| 67.95 | up | 156 | -3.18 | 187 | -3.78 | 140 | -2.89 |
+| 71.95 | down | 156 | -3.18 | 188 | -3.78 | 140 | -2.89 |
+| 75.95 | up | 156 | -3.18 | 188 | -3.78 | 140 | -2.89 |
+| 79.95 | down | 156 | -3.18 | 188 | -3.78 | 140 | -2.89 |
+| 83.95 | up | 156 | -3.18 | 188 | -3.78 | 140 | -2.89 |
+| 87.95 | down | 156 | -3.18 | 188 | -3.78 | 140 | -2.89 |
+| 91.95 | up | 156 | -3.18 | 188 | -3.78 | 140 | -2.89 |
+| 95.95 | down | 156 | -3.18 | 188 | -3.78 | 140 | -2.89 |
 
 ![A step after READY at tt](step_tt.png)
 
 The plot is drawn by doc/plots/plot_step.py from the tt run. It shows the first step after READY against the one at 20 us, as the error from the final value in percent of the step.
 
-Every figure comes from `make steps` on revision abd426a, which runs `signoff sim signoff/kriq.toml steps` at tt (tt, 1.2 V, 27 C, 662 s), ss_cold (ss, 1.08 V, -40 C, 601 s), ff_hot (ff, 1.32 V, 85 C, 602 s), one after another on one thread each.
+Every figure comes from `make steps` on revision 1510b46, which runs `signoff sim signoff/kriq.toml steps` at tt (tt, 1.2 V, 27 C, 663 s), ss_cold (ss, 1.08 V, -40 C, 687 s), ff_hot (ff, 1.32 V, 85 C, 720 s), one after another on one thread each.
