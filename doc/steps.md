@@ -43,4 +43,4 @@ Each figure is known to within the 4 us between steps. Until then the output com
 
 The plot is drawn by doc/plots/plot_step.py from the tt run. It shows the first step after READY against the one at 20 us, as the error from the final value in percent of the step.
 
-Every figure comes from `make steps` on revision 1510b46, which runs `signoff sim signoff/kriq.toml steps` at tt (tt, 1.2 V, 27 C, 663 s), ss_cold (ss, 1.08 V, -40 C, 687 s), ff_hot (ff, 1.32 V, 85 C, 720 s), one after another on one thread each.
+Every figure comes from `make steps` on revision 1510b46 (the ff_hot run started after revision a561a74 had cut the idle preset pairs from the correction amplifiers' mirrors, and ran with it), which runs `signoff sim signoff/kriq.toml steps` at tt (tt, 1.2 V, 27 C, 663 s), ss_cold (ss, 1.08 V, -40 C, 687 s), ff_hot (ff, 1.32 V, 85 C, 720 s), one after another on one thread each.
