@@ -88,6 +88,17 @@ The -3 dB cutoff at every code at tt, 27 C and 1.2 V, against the nominal DAC of
 
 VQ and the differential output from EN, with no input signal. The offset search runs from 1.7 us to 7.75 us with VQ held at its preset, the kick and the loop's release come at 7.75 us, and VQ settles within 2 mV of its final 0.660 V 12.9 us after EN. The output oscillates until VQ nears lock and is quiet from about 13.5 us. Drawn by doc/plots/plot_startup.py from `signoff sim signoff/kriq.toml system --corner tt` (20 MHz clock, logic in Icarus), revision 052ac25, extracted. benches/plot_system.py draws the same run up to 46 us, with the two-tone window and the reference step, for `make sim`.
 
+### Step response
+
+![A 20 mV step after READY at tt](step_tt.png)
+
+A 20 mV differential step settles to 0.1% in 156 ns at tt, 188 ns at ss_cold and 140 ns at ff_hot once the output common mode has settled from start-up. Before that, steps settle in microseconds. With a 20 MHz clock, steps settle as they do later from the times after EN below, each known to within the record's 4 us step spacing. With a 10 MHz clock the kick comes 7.7 us later, and so do these times. READY comes later still, at 84.5 us, so a step taken after READY settles as fast as the plot shows. From `make steps` (doc/steps.md, revision 1510b46, extracted).
+
+| Corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Step settles as later from (after EN, 20 MHz clock) | 24 us | 44 us | 24 us |
+| 0.1% settling of a 20 mV step after that | 156 ns | 188 ns | 140 ns |
+
 ### Output noise
 
 ![Differential output noise density at tt](noise_tt.png)
