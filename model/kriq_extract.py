@@ -290,7 +290,7 @@ vop hi op dc 0
 von lo on dc 0
 vmp hi mp dc 0
 vmn lo mn dc 0
-xcmfb n1p n1n op on mp mn iref pd_n vcn1 vcout vdd 0 kriq_cmfb
+xcmfb n1p n1n op on mp mn iref pd_n pd_n vfreq vcn1 vcout vdd 0 kriq_cmfb
 
 .control
 set num_threads=1
