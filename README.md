@@ -21,17 +21,17 @@ CLK, RST_N, EN ─► kriq_ctrl ─► PD_N, AZ, OTRIM, QEN, KICK (kriq_qstart),
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kriq.toml` in a run of .ci/run on a clean clone of revision 450734e on 2026-12-22 (later commits changed documents only). The Netlist column says what was simulated: extracted means kriq_core from its extracted layout with every other block from its schematic with estimated wire loads and the logic in Icarus through d_cosim; model means the real-number model with its parameters from block runs at the same corner; RTL means kriq_ctrl in Icarus; routed means the logic after the stock OpenROAD flow. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. Rows that are not yet met are listed in signoff/pending, and doc/datasheet.md gives the curves.
+Every figure below comes from `signoff run signoff/kriq.toml` in a run of .ci/run on a clean clone of revision 450734e on 2026-12-22, except the settling, ripple, HD3 and correction-loop rows and the overload row, which come from the run of .ci/run on a clean clone of revision ada55bf (2026-12-22, 3420 s, SIGNOFF OPEN on the pending rows only); that run met every other row with figures close to those below (for example the model cutoff error at ff_hot 0.24% against 0.47%). The Netlist column says what was simulated: extracted means kriq_core from its extracted layout with every other block from its schematic with estimated wire loads and the logic in Icarus through d_cosim; model means the real-number model with its parameters from block runs at the same corner; RTL means kriq_ctrl in Icarus; routed means the logic after the stock OpenROAD flow. A figure whose margin to its limit is below a fifth of the limit is marked *thin*. Rows that are not yet met are listed in signoff/pending, and doc/datasheet.md gives the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -2.92 dB | -3.36 dB | -2.45 dB | acq | extracted |
 | Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.87 MHz (code 7) | 10.08 MHz (code 14) | 9.96 MHz (code 1) | trim | extracted |
 | Drift from the trimmed cutoff | 12% | 3.31% (worst of four, 85 C and 1.08 V) | | | drift at tt | extracted |
-| VQ settling after EN | 30 us | 12.9 us | 19.9 us | 12.2 us | system | extracted |
-| VQ ripple, 26 us to 30 us | 5 mV pp | 0.002 mV | 0.73 mV | 0.0005 mV | system | extracted |
+| VQ settling after EN, 10 MHz clock | 30 us | 20.5 us | 23.1 us | 20.0 us | system | extracted |
+| VQ ripple, 36 us to 40 us | 5 mV pp | 0.0003 mV | 0.0005 mV | 0.0003 mV | system | extracted |
 | Input-referred offset, sigma of 30 samples | 4 mV | 2.82 mV | | | offset at tt | extracted |
-| HD3, 100 mV peak differential at 1 MHz | -40 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
+| HD3, 100 mV peak differential at 1 MHz, read 20 us after the tone starts | -40 dBc | -56.6 dBc | -56.0 dBc | -67.7 dBc | hd3 | extracted |
 | Power at tt, logic in Icarus | 0.45 mW | 0.402 mW (*thin*) | | | system | extracted |
 | Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.3 dB (*thin* against 20 dB) | 27.0 dB | 21.1 dB | system | extracted |
 | VQ settling after a +10% reference step | 30 us | 0.80 us | 0.95 us | 0.45 us | system | extracted |
@@ -42,12 +42,13 @@ Every figure below comes from `signoff run signoff/kriq.toml` in a run of .ci/ru
 | Worst hold slack, same | 0 ns | 0.130 ns | | | flow | routed |
 | Routing violations | 0 | 0 | | | flow | routed |
 | R2 for a loop Q of 1/2 (recorded) | none | 12.4 kohm | 0 (gd alone overdamps) | 23.8 kohm | loop | extracted |
-| HD3 stretch | -50 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
+| HD3 stretch | -50 dBc | -56.6 dBc | -56.0 dBc | -67.7 dBc | hd3 | extracted |
 | Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 159 uV | 133 uV | 184 uV | noise | extracted |
 | Q over 30 mismatch samples from EN through the search (project row) | -4.5 dB to -1.5 dB | -3.17 dB to -2.64 dB, sigma 0.150 dB | | | qmis at tt | extracted |
 | Q shift at VCM ± 10 mV (project row) | 0.5 dB | 0.035 dB | 0.050 dB | 0.031 dB | cmfb | extracted |
-| Overshoot of a 10 mV common-mode step (project row) | 10% | 11.1% (missed, pending) | 6.9% | 18.3% (missed, pending) | cmfb | extracted |
-| Phase margin of the correction loops (project row) | 60 deg | 85.9 deg | 90.6 deg | 80.7 deg | cmfb | extracted |
+| Overshoot of a 10 mV common-mode step (project row) | 10% | 4.5% | 2.4% | 6.1% | cmfb | extracted |
+| Recovery from a 600 mV peak 1 MHz overload (project row) | 2 us | 9.7 us (missed, pending) | 23 us, not recovered (missed, pending) | 3.9 us (missed, pending) | overload | extracted |
+| Phase margin of the correction loops (project row) | 60 deg | 83.7 deg | 88.2 deg | 76.6 deg | cmfb | extracted |
 | Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac | extracted |
 | 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac | extracted |
 

@@ -34,17 +34,17 @@ Set the trim code on TRIM3 to TRIM0, release RST_N and raise EN. The logic power
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kriq.toml` in the CI run on a clean clone of revision 450734e (2026-12-22). The Netlist column says what was simulated: extracted means kriq_core from its extracted layout, every other block from its schematic with estimated wire loads, and the logic in Icarus through d_cosim; model means the real-number model with its parameters from block runs at the same corner; RTL means kriq_ctrl in Icarus; routed means the logic after the stock OpenROAD flow. A figure whose margin to its limit is below a fifth of the limit is marked *thin*.
+Every figure below comes from `signoff run signoff/kriq.toml` in the CI run on a clean clone of revision 450734e (2026-12-22), except the settling, ripple, HD3 and correction-loop rows and the overload row, which come from the CI run of revision ada55bf (2026-12-22). The Netlist column says what was simulated: extracted means kriq_core from its extracted layout, every other block from its schematic with estimated wire loads, and the logic in Icarus through d_cosim; model means the real-number model with its parameters from block runs at the same corner; RTL means kriq_ctrl in Icarus; routed means the logic after the stock OpenROAD flow. A figure whose margin to its limit is below a fifth of the limit is marked *thin*.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Gain at f0 relative to the passband | -4.5 dB to -1.5 dB | -2.92 dB | -3.36 dB | -2.45 dB | acq | extracted |
 | Cutoff after trim, 27 C and 1.2 V | 9.6 MHz to 10.4 MHz | 9.87 MHz (code 7) | 10.08 MHz (code 14) | 9.96 MHz (code 1) | trim | extracted |
 | Drift from the trimmed cutoff | 12% | 3.31% (worst of four, 85 C and 1.08 V) | | | drift at tt | extracted |
-| VQ settling after EN | 30 us | 12.9 us | 19.9 us | 12.2 us | system | extracted |
-| VQ ripple, 26 us to 30 us | 5 mV pp | 0.002 mV | 0.73 mV | 0.0005 mV | system | extracted |
+| VQ settling after EN, 10 MHz clock | 30 us | 20.5 us | 23.1 us | 20.0 us | system | extracted |
+| VQ ripple, 36 us to 40 us | 5 mV pp | 0.0003 mV | 0.0005 mV | 0.0003 mV | system | extracted |
 | Input-referred offset, sigma of 30 samples | 4 mV | 2.82 mV | | | offset at tt | extracted |
-| HD3, 100 mV peak differential at 1 MHz | -40 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
+| HD3, 100 mV peak differential at 1 MHz, read 20 us after the tone starts | -40 dBc | -56.6 dBc | -56.0 dBc | -67.7 dBc | hd3 | extracted |
 | Power at tt, logic in Icarus | 0.45 mW | 0.402 mW (*thin*) | | | system | extracted |
 | Gain at 1 MHz minus gain at 40 MHz, untrimmed | 20 dB at tt, 17 dB | 23.3 dB (*thin* against 20 dB) | 27.0 dB | 21.1 dB | system | extracted |
 | VQ settling after a +10% reference step | 30 us | 0.80 us | 0.95 us | 0.45 us | system | extracted |
@@ -55,12 +55,13 @@ Every figure below comes from `signoff run signoff/kriq.toml` in the CI run on a
 | Worst hold slack, same | 0 ns | 0.130 ns | | | flow | routed |
 | Routing violations | 0 | 0 | | | flow | routed |
 | R2 for a loop Q of 1/2 (recorded) | none | 12.4 kohm | 0 (gd alone overdamps) | 23.8 kohm | loop | extracted |
-| HD3 stretch | -50 dBc | -57.2 dBc | -64.9 dBc | -66.8 dBc | hd3 | extracted |
+| HD3 stretch | -50 dBc | -56.6 dBc | -56.0 dBc | -67.7 dBc | hd3 | extracted |
 | Output noise, 1 kHz to 20 MHz (estimate from .noise with VQ held) | 150 uV stretch | 159 uV | 133 uV | 184 uV | noise | extracted |
 | Q over 30 mismatch samples from EN through the search (project row) | -4.5 dB to -1.5 dB | -3.17 dB to -2.64 dB, sigma 0.150 dB | | | qmis at tt | extracted |
 | Q shift at VCM ± 10 mV (project row) | 0.5 dB | 0.035 dB | 0.050 dB | 0.031 dB | cmfb | extracted |
-| Overshoot of a 10 mV common-mode step (project row) | 10% | 11.1% (missed, pending) | 6.9% | 18.3% (missed, pending) | cmfb | extracted |
-| Phase margin of the correction loops (project row) | 60 deg | 85.9 deg | 90.6 deg | 80.7 deg | cmfb | extracted |
+| Overshoot of a 10 mV common-mode step (project row) | 10% | 4.5% | 2.4% | 6.1% | cmfb | extracted |
+| Recovery from a 600 mV peak 1 MHz overload (project row) | 2 us | 9.7 us (missed, pending) | 23 us, not recovered (missed, pending) | 3.9 us (missed, pending) | overload | extracted |
+| Phase margin of the correction loops (project row) | 60 deg | 83.7 deg | 88.2 deg | 76.6 deg | cmfb | extracted |
 | Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac | extracted |
 | 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac | extracted |
 
@@ -189,7 +190,7 @@ READY rises 1536 clock cycles after KICK whatever the comparator does while the 
 
 ## Known limits
 
-- A 600 mV peak differential input at 1 MHz, such as a saturated pixel column, drives the correction loops to their rails. The output common mode comes back within 5 mV of VCM, and HD3 of a following 100 mV tone to -40 dBc, 3.4 us (ff_hot) to 9.4 us (tt) after the overload ends, and more than 23 us at ss_cold (overload bench), against the project's 2 us. Allow that time after an overload before you sample.
+- A 600 mV peak differential input at 1 MHz, such as a saturated pixel column, drives the correction loops to their rails. The output common mode comes back within 5 mV of VCM, and HD3 of a following 100 mV tone to -40 dBc, 3.9 us (ff_hot) to 9.7 us (tt) after the overload ends, and more than 23 us at ss_cold (overload bench, CI run of revision ada55bf), against the project's 2 us. Allow that time after an overload before you sample.
 - The integrated output noise is 159 uV rms at tt and 184 uV rms at ff_hot, above the 150 uV stretch figure.
 - The correction amplifiers' offset (0.37 mV and 0.44 mV sigma) and the offset search's residue (2 of 30 samples outside 15 nA) are above their budgets. Their share of the Q spread is included in the mismatch row, which meets its limit.
 - With a 50 MHz clock the first decision of the offset search comes before the offset DAC has fully settled. That decision takes only the sign of the offset. A search with a large offset (-411 nA) ended one code low at 20 MHz and 50 MHz, and the cause is not found.
