@@ -15,8 +15,8 @@ from kriq_measure import MeasureError, mean, read_wrdata  # noqa: E402
 from kriq_trim import BenchError, fixture_text, header_at, need_env, run_deck  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
-# The slow OUT loop is still within a millivolt of its start-up recovery at
-# 26 us (tt, ff_hot), so the step comes at 36 us on a settled baseline.
+# The slow OUT loop takes about 20 us after the preset's release to settle in
+# the fixture, so the step comes at 36 us on a settled baseline.
 T_STEP = 36e-6
 T_END = 50e-6
 BEFORE = (35e-6, 36e-6)

@@ -42,8 +42,8 @@ xrz1 Z1 VCN1 VSS rppd w=0.5u l=59u b=9
 xvc1_off VCN1 PD_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
 * OUT error amplifier
-* the same stages at a twelfth of the current: OUT's loop runs at about a fifteenth of N1's
-* bandwidth, because the two nodes drive each other through S2 and S4, and a faster OUT loop
+* the same stages at a twelfth of the current: OUT's loop runs at a tenth to a twelfth of N1's
+* bandwidth (24 kHz against 306 kHz at tt, cmfb bench), because the two nodes drive each other through S2 and S4, and a faster OUT loop
 * integrates the bump that N1's recovery puts on OUT and overshoots a common-mode step. The preset,
 * not this loop's slew, brings VCOUT to its working point at start-up.
 xt2 T2 PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
@@ -93,8 +93,9 @@ xke2 PE2 PREN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * latched-master detector
 * Either device conducts once |v0| exceeds about one threshold, which it does only while the master
-* is latched, from the kick until VQ nears lock. At lock |v0| is near 50 mV and each device leaks
-* well under a nanoamp into the master. L 2u keeps that leakage and the drain-induced part low.
+* is latched, from the kick until VQ nears lock. At lock |v0| is 50 mV to 64 mV, and the pair's leakage
+* moves the master's current by 0.06 nA at tt and 2.9 nA at ff_hot (operating point with VQ and v0
+* held), well inside a 20 nA offset DAC step. L 2u keeps that leakage and the drain-induced part low.
 xla LN MP MN VSS sg13_lv_nmos w=0.5u l=2u ng=1
 xlb LN MN MP VSS sg13_lv_nmos w=0.5u l=2u ng=1
 * 30 nA pull-up into 0.29 pF, so LN rises about 3 us after the master unlatches, once the

@@ -261,9 +261,8 @@ A row marked *not run yet* has no result so far.
        until the master unlatches (a latched-master detector on MP and MN, 3 us release delay),
        and the OUT loop, no longer needed for start-up, runs at a twelfth of the N1 loop's current.
        The fourth attempt in the design notes.
-     - cmfb bench (``signoff sim`` at each corner, revision 1510b46): overshoot 4.6% at
-       tt, 6.4% at ff_hot; phase margin 83.6 deg and 76.5 deg; Q shift 0.035 dB and 0.031 dB.
-       ss_cold and the row at every corner: CI run named in the README.
+     - cmfb bench in the CI run of revision ada55bf: overshoot 4.5% at tt, 2.4% at ss_cold and
+       6.1% at ff_hot; phase margin 83.7, 88.2 and 76.6 deg; Q shift 0.035, 0.050 and 0.031 dB.
    * - R5-2
      - The settle row was judged at a 20 MHz clock only. At 10 MHz, the lowest clock the datasheet
        allows, the search and the kick take twice as long and the correction loops' recovery after
@@ -271,8 +270,8 @@ A row marked *not run yet* has no result so far.
      - serious
      - The system bench runs at 10 MHz, its windows moved 10 us later. The preset removes the
        recovery, so VQ settles once the Q loop locks.
-     - system bench at tt (revision ea73e5e): VQ settles 20.2 us after EN with the kick at 15.4 us,
-       ripple 1.4 uV. Every corner: CI run named in the README.
+     - system bench in the CI run of revision ada55bf: VQ settles 20.5 us, 23.1 us and 20.0 us
+       after EN (tt, ss_cold, ff_hot) with the kick at 15.4 us; ripple under 1 uV.
    * - R5-3
      - A 600 mV peak overload at 1 MHz drives the correction amplifiers to their rails, and the
        output common mode and HD3 take about 7 us to recover.
@@ -282,8 +281,8 @@ A row marked *not run yet* has no result so far.
        1.5 us at every corner but gave every small-signal run a second DC solution, so none is in
        the product (design notes, "Overload freeze, three attempts"). New project row
        overload_recovery, 2 us.
-     - overload bench (revision e18b692): 9.4 us at tt, 3.4 us at ff_hot, not recovered within 23 us
-       at ss_cold. The row is in signoff/pending.
+     - overload bench in the CI run of revision ada55bf: 9.7 us at tt, 3.9 us at ff_hot, not
+       recovered within 23 us at ss_cold. The row is in signoff/pending.
    * - R5-4
      - A step in the first microseconds after lock settles slowly while the output common mode
        still drifts, and the hd3 bench read HD3 before the loops had followed the tone.
@@ -304,13 +303,14 @@ A row marked *not run yet* has no result so far.
      - The Q loop's reference current i had its mirror drain on VQ, 61% high at ff_hot, and Q
        followed the trim code.
      - serious
-     - See the bias entry of the design notes; new project row q_code_spread.
-     - CI run named in the README.
+     - Not in this revision: cascodes on the reference and tail sinks and the q_code_spread row
+       and bench were built on a branch after the CI run and are not merged.
+     - *not run yet* on this revision; signoff/pending lists q_code_spread.
    * - R5-7
      - The Gm cell's input cascode was in triode at ff_hot.
      - moderate
-     - See the Gm cell entry of the design notes.
-     - Operating points in the design notes.
+     - Not in this revision (the same branch as R5-6).
+     - *not run yet* on this revision; signoff/pending lists gmq_cascode_margin.
    * - R5-8
      - ``make sim`` on a fresh clone stopped on the missing layout.
      - moderate
@@ -335,5 +335,8 @@ A row marked *not run yet* has no result so far.
      - Comments and notes that the netlists contradicted (slave conductance, loop Q, the DAC step
        at 11 to 12, the headroom table, the Gm cell's drop, the transconductor's gm/Id).
      - minor
-     - Each corrected from a run; the design notes say that HD3 relies on VQ following N1's ripple.
+     - Slave conductance, loop Q, headroom table and gm/Id corrected from runs; the design notes
+       say that HD3 relies on VQ following N1's ripple. The comments on the DAC step at 11 to 12
+       and the Gm cell's drop sit in kriq_bias and kriq_gmq and are corrected only on the
+       unmerged branch of R5-6.
      - loop bench at three corners, headroom record, acq operating points (design notes).

@@ -315,7 +315,11 @@ This is the fourth attempt at the common-mode step row, after the first loops, a
 
 kriq_cmfb now has a preset, held while PREN is low. PREN is QEN and LN, where LN comes from a latched-master detector: two 0.5u/2u NMOS cross-coupled on MP and MN conduct once |v0| passes about one threshold, which it does only while the master is latched, from the kick until VQ nears lock, and a 30 nA pull-up into 0.29 pF delays the release by about 3 us, until the filter's own oscillation has died away. During the preset a second PMOS pair on each amplifier's mirror compares the amplifier's output with VFREQ, and the main pair's inputs are tied to the master's sense, so VCN1 and VCOUT follow VFREQ, near their working point (30 mV to 45 mV above VFREQ), and each Miller capacitor holds the stage voltages of normal operation. At the release only the preset pair's tail opens, both mirror sides lose the same current, and the Miller stage keeps its state. A first version that opened the main tails instead kicked VCN1 by -270 mV at the release, because PB and the pair's common source had to recharge.
 
-With the preset in place the OUT loop no longer needs its own slew at start-up, so it runs at a twelfth of the N1 loop's current (0.12 uA tail): its unity gain is 30 kHz at ff_hot against the N1 loop's 315 kHz. With OUT at a sixth of N1's current the step overshot 8.8% at tt and 11.5% at ff_hot (cmfb bench, revision 09c962d). At a twelfth the OUT loop takes about 20 us after the release to settle within 0.5 mV at tt, so the cmfb bench now steps the common mode at 36 us. The row's figures at the three corners are in the CI run named in the README.
+With the preset in place the OUT loop no longer needs its own slew at start-up, so it runs at a twelfth of the N1 loop's current (0.12 uA tail): its unity gain is 30 kHz at ff_hot against the N1 loop's 315 kHz. With OUT at a sixth of N1's current the step overshot 8.8% at tt and 11.5% at ff_hot (cmfb bench, revision 09c962d). At a twelfth the OUT loop takes about 20 us after the release to settle within 0.5 mV at tt, so the cmfb bench now steps the common mode at 36 us. The CI run of revision ada55bf gives an overshoot of 4.5% at tt, 2.4% at ss_cold and 6.1% at ff_hot, phase margins of 83.7, 88.2 and 76.6 deg, and VQ settling 20.5 us, 23.1 us and 20.0 us after EN at the 10 MHz clock.
+
+Two failures were met on the way. With the OUT tail cut to 0.12 uA and its second stage left at 0.06 uA, the preset could not hold VCOUT against the start-up oscillation at ss_cold (VCOUT 180 mV below VFREQ at 22 us), and with the second stage at 0.12 uA but its NMOS at the mirror's width, E2 no longer rested at D2 and OUT's loop held a systematic offset of -0.4 mV at tt and -0.7 mV at ff_hot (cmfb bench). xb6 now gives 0.12 uA and xb5 is twice the mirror's width. The idle preset pair first had only its sources pulled to VSS, and while the block deck's open-loop amplifiers drove VCN1 to a rail it conducted from D1, so cmfb_offset.sp ran for more than 9 minutes without finishing; drain switches now cut it from the mirror, and the deck runs in 65 s.
+
+The latched-master detector's leakage at lock moves the master's forced current by 0.06 nA at tt and 2.9 nA at ff_hot (operating points with VQ and v0 held, with the detector and without it).
 
 ## Overload freeze, three attempts
 
