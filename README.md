@@ -52,7 +52,7 @@ Every figure below comes from `signoff run signoff/kriq.toml` in a run of .ci/ru
 | Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac | extracted |
 | 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac | extracted |
 
-The power row is the analog part alone, because the logic runs in Icarus and draws nothing there. A gate-level run of the logic at 20 MHz (`make logic-power`, doc/logic.md) gives 13.8 uA over its first 4.45 us, which adds 16.6 uW and makes about 0.419 mW. That share is almost three times its budget, and the whole run does not yet finish (signoff/pending).
+The power row is the analog part alone, because the logic runs in Icarus and draws nothing there. A gate-level run of the logic at 20 MHz (`make logic-power`, doc/logic.md) gives 13.8 uA over its first 4.45 us, which adds 16.6 uW and makes about 0.419 mW. That share is almost three times its budget, and the whole run does not yet finish (signoff/pending). Power is the macro's draw from VDD. It leaves out the 10 uA that the macro sinks on IREF, and the logic's share, nearly all of it clock power, grows in proportion to the clock frequency.
 
 The model's cutoff comes from its own swept-tone search after its Q loop has settled, and the transistors' from the AC run of the trim bench's point deck at code 8. Both lock VQ within 1.4 mV of each other. The trim procedure (`make trim`, doc/trim.md) picks the same code on the model and on the extracted netlist at ss, and the neighbouring code at tt and ff, where two codes lie almost equally far from -3 dB. The model's HD3 (`make linearity`, doc/linearity.md) is 13 dB to 28 dB above the transistors' at 100 mV, because the model holds VQ static at the signal frequency, so it is a bound.
 

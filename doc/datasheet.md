@@ -65,7 +65,7 @@ Every figure below comes from `signoff run signoff/kriq.toml` in the CI run on a
 | Largest and smallest DAC step, 27 C and 1.2 V (project rows) | 2% to 5% | 2.87% to 4.05% | 2.94% to 4.16% | 2.80% to 3.95% | dac | extracted |
 | 10 MHz inside codes 0 to 15, to spare (project row) | 3% | 23.4% | 3.75% (*thin*) | 4.08% (*thin*) | dac | extracted |
 
-The power row leaves out the logic, which draws nothing in Icarus. A gate-level run of the logic at 20 MHz adds about 16.6 uW over its first 4.45 us (doc/logic.md), so the macro draws about 0.419 mW at tt. The drawn core alone gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml` in the same CI run), with zero DRC errors and an LVS match.
+The power row leaves out the logic, which draws nothing in Icarus. A gate-level run of the logic at 20 MHz adds about 16.6 uW over its first 4.45 us (doc/logic.md), so the macro draws about 0.419 mW at tt. Power is the macro's draw from VDD. It leaves out the 10 uA that the macro sinks on IREF, and the logic's share, nearly all of it clock power, grows in proportion to the clock frequency. The drawn core alone gives a gain at f0 of -3.02 dB at tt, -3.37 dB at ss_cold and -2.61 dB at ff_hot on its extracted netlist (`signoff run signoff/kriq_core.toml` in the same CI run), with zero DRC errors and an LVS match.
 
 ## Curves
 
@@ -195,6 +195,6 @@ READY rises 1536 clock cycles after KICK whatever the comparator does while the 
 - The correction amplifiers' offset (0.37 mV and 0.44 mV sigma) and the offset search's residue (2 of 30 samples outside 15 nA) are above their budgets. Their share of the Q spread is included in the mismatch row, which meets its limit.
 - With a 50 MHz clock the first decision of the offset search comes before the offset DAC has fully settled. That decision takes only the sign of the offset. A search with a large offset (-411 nA) ended one code low at 20 MHz and 50 MHz, and the cause is not found.
 - Q in both lock polarities is recorded for 10 of 30 mismatch samples (at most 0.21 dB apart).
-- Power is judged at tt only. It grows with the fast process, the high supply and the high trim codes.
+- Power is judged at tt only. It grows with the fast process, the high supply, the high trim codes and the clock frequency.
 - The model's HD3 is a bound, 13 dB to 28 dB above the transistors' (see Model).
 - The logic draws about 13.8 uA at 20 MHz, almost three times its budget, and its whole gate-level power run does not yet finish.
