@@ -21,7 +21,7 @@ Wall-clock times of each bench at each corner inside `signoff run signoff/kriq.t
 
 The whole run took 2198 s: 5 s to install and check the tools and build the logic and the core, 114 s for `make test` (351 pytest cases, among them the model's known-answer runs in Icarus, and the count runs at 10 MHz and 50 MHz), 1814 s for the spec check of `signoff run signoff/kriq.toml` and 254 s for its three planted faults, and 10 s for `signoff run signoff/kriq_core.toml`. That is about 7 minutes over the 30 minutes that CI aims at. The model, ctrl and flow benches, new in this run, add about 13 minutes of CPU, and the other benches slowed by up to 80% beside them (the system bench took 358 s to 452 s in the run of revision 7a37f75).
 
-The run of .ci/run on a clean clone of revision ead7ac5 (2026-12-23, 8 cores, empty HOME, measured with `time`) took 5061 s of wall-clock time and 516 minutes of CPU (513.8 minutes user and 2.3 minutes sys): 15 s to install and build, 939 s for `make test` (487 pytest cases, the count runs and the block decks), 3554 s for the spec check of `signoff run signoff/kriq.toml` and 541 s for its three planted faults, and 12 s for `signoff run signoff/kriq_core.toml`. That is above the 3 hours of CPU within which the run must stay to finish in 120 minutes on 2 cores, so on a 2-core machine this revision's CI would not land. By the span from the first to the last file of their run folders over all corners, the longest benches in that run are system (2028 s), qmis (1826 s), model (1106 s), dac (934 s) and cmfb (902 s), and signoff notes operating points that converged only through the transient fallback in the acq and noise benches. None of them is shortened in this revision.
+The run of .ci/run on a clean clone of revision ead7ac5 (2026-12-23, 8 cores, empty HOME, measured with `time`) took 5061 s of wall-clock time and 516 minutes of CPU (513.8 minutes user and 2.3 minutes sys): 15 s to install and build, 939 s for `make test` (487 pytest cases, the count runs and the block decks), 3554 s for the spec check of `signoff run signoff/kriq.toml` and 541 s for its three planted faults, and 12 s for `signoff run signoff/kriq_core.toml`. That is above the 3 hours of CPU that CI may take. Spread over 2 cores it comes to about 258 minutes of wall-clock time, past the 120-minute limit (arithmetic, not a run on 2 cores). By the span from the first to the last file of their run folders over all corners, the longest benches in that run are system (2028 s), qmis (1826 s), model (1106 s), dac (934 s) and cmfb (902 s), and signoff notes operating points that converged only through the transient fallback in the acq and noise benches. None of them is shortened in this revision.
 
 Outside CI, `make trim` took about 16 minutes and `make linearity` about 12 minutes (two runs at a time), `make plots` about 19 minutes, and the whole-macro offset-trim records about 2 hours on 3 cores. The model runs at about 1.2 s of CPU for each microsecond of simulated time with its filter and a 0.25 ns step in Icarus.
 
